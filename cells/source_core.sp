@@ -1,21 +1,25 @@
 .subckt source_core vdd vss pin xin gin xout gamp out anod anodb xturn gturn turn
 
 * input side, regulated at xin, sinks the dac current
-XMin xin pin vdd vdd sg13_hv_pmos w=168u l=1.2u ng=4 $ 200 um2 at gm/id 13 for 31.5 uA
+XMin xin pin vdd vdd sg13_hv_pmos w=168u l=2.4u ng=4 $ 403 um2 at gm/id 10 for 31.5 uA, long against the length draw
 XMinc pin gin xin vdd sg13_hv_pmos w=80u l=0.5u ng=2
 
 * 1:1 turnaround into the sink input
-XMturn xturn pin vdd vdd sg13_hv_pmos w=168u l=1.2u ng=4 $ equal to the input device
+XMturn xturn pin vdd vdd sg13_hv_pmos w=168u l=2.4u ng=4 $ equal to the input device
 XMturnc turn gturn xturn vdd sg13_hv_pmos w=80u l=0.5u ng=2
 
 * 1:20 output, regulated at xout
-XMout xout pin vdd vdd sg13_hv_pmos w=3360u l=1.2u ng=80 $ twenty input devices, 4000 um2
+XMout xout pin vdd vdd sg13_hv_pmos w=3360u l=2.4u ng=80 $ twenty input devices, 8064 um2
 XMoutc out gout xout vdd sg13_hv_pmos w=1000u l=0.5u ng=40 $ vdsat near 0.17 V at 630 uA
 
 * anodic enable, cascode gate to vdd when off
 XMsp gamp anodb gout vdd sg13_hv_pmos w=20u l=0.4u
 XMsn gamp anod gout vss sg13_hv_nmos w=10u l=0.45u
 XMoff gout anod vdd vdd sg13_hv_pmos w=8u l=0.4u
+
+* enable edge charge, as in the sink
+XCkick gout anodb cap_cmim w=18u l=18u $ 0.49 pF
+XCcomp pin anod cap_cmim w=17u l=17u $ 0.44 pF
 
 * wire loads
 XCpin pin vdd cparasitic c=100f
