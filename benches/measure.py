@@ -58,6 +58,20 @@ def windows(time, enable, swing=0.5):
     return list(zip(times[0::2], times[1::2]))
 
 
+def rises(time, enable, swing=0.5):
+    """Rising edges of an enable that may still be asserted when the record ends."""
+    low, high = min(enable), max(enable)
+    if high - low < swing:
+        return []
+    return [at for at, rising in edges(time, enable, (low + high) / 2) if rising]
+
+
+def next_rise(window, others):
+    """The first rise of another enable after this window's rise, or None."""
+    later = [edge for edge in others if edge > window[0]]
+    return max(window[1], min(later)) if later else None
+
+
 def one_window(time, enable, name):
     found = windows(time, enable)
     if len(found) != 1:
@@ -116,13 +130,18 @@ def channel(table, code):
     if not cathodic[1] < anodic[0]:
         raise MeasureError("anodic phase does not follow the cathodic one")
 
-    # the ammeter reads anodic current as positive, so cathodic charge is negated
+    # each window ends at the next enable's rise, since shorting starts on the edge that
+    # ends the anodic phase and the electrode's discharge is not the phase's charge
+    shorting = rises(time, table["v(shorting)"])
     current = table["i(vel)"]
     cathodic_charge, cathodic_error = phase_charge(time, current, cathodic, -1, code,
-                                                   limit=anodic[0])
-    anodic_charge, anodic_error = phase_charge(time, current, anodic, 1, code)
+                                                   limit=next_rise(cathodic, [anodic[0]] + shorting))
+    anodic_charge, anodic_error = phase_charge(time, current, anodic, 1, code,
+                                               limit=next_rise(anodic, shorting))
+    nominal = code * UNIT_CURRENT * (cathodic[1] - cathodic[0])
     return {
         "charge_error_pct": max(cathodic_error, anodic_error),
+        "phase_imbalance_pct": abs(cathodic_charge - anodic_charge) / nominal * 100,
         "cathodic_error_pct": cathodic_error,
         "anodic_error_pct": anodic_error,
         "cathodic_charge_nc": cathodic_charge * 1e9,
@@ -153,9 +172,40 @@ def supply(table):
     return figures
 
 
+def startup(table, code=63, tolerance=0.01, tail=5e-6):
+    """Time from vdd at 90 % of its final value until the sink current stays within 1 %."""
+    time = table["time"]
+    vdd = table["v(vdd)"]
+    current = [-value for value in table["i(vout)"]]
+    if time[-1] - time[0] <= tail:
+        raise MeasureError("startup: record shorter than its tail")
+
+    rising = [at for at, up in edges(time, vdd, 0.9 * vdd[-1]) if up]
+    if not rising:
+        raise MeasureError("startup: vdd never reaches 90 % of its final value")
+    start = rising[0]
+    final = average(time, current, time[-1] - tail, time[-1])
+
+    # a bias that never starts has no final value to settle to, so it gets the whole record
+    nominal = code * UNIT_CURRENT
+    if abs(final - nominal) > 0.1 * nominal:
+        settled = time[-1]
+    else:
+        outside = [t for t, value in zip(time, current)
+                   if t >= start and abs(value - final) > tolerance * final]
+        later = [t for t in time if outside and t > outside[-1]]
+        settled = later[0] if later else start
+    return {
+        "settle_us": (settled - start) * 1e6,
+        "final_ua": final * 1e6,
+        "vdd_90_us": start * 1e6,
+    }
+
+
 COLUMNS = {
-    "channel": ["v(cathodic)", "v(anodic)", "i(vel)", "i(viref)"],
+    "channel": ["v(cathodic)", "v(anodic)", "v(shorting)", "i(vel)", "i(viref)"],
     "supply": ["v(cathodic)", "v(anodic)", "i(vel)", "i(vvdd)", "i(vvddl)"],
+    "startup": ["v(vdd)", "i(vout)"],
 }
 
 
@@ -172,7 +222,12 @@ def main(argv=None):
 
     try:
         table = read_table(os.path.join(args.dir, f"{args.bench}.txt"), COLUMNS[args.bench])
-        figures = channel(table, args.code) if args.bench == "channel" else supply(table)
+        if args.bench == "channel":
+            figures = channel(table, args.code)
+        elif args.bench == "startup":
+            figures = startup(table, args.code)
+        else:
+            figures = supply(table)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -6,23 +6,15 @@ import os
 import sys
 
 from benches import measure
-from benches.measure import MeasureError, edges, read_table, windows
+from benches.measure import MeasureError, next_rise, read_table, rises, windows
 
 COLUMNS = ["v(cathodic)", "v(anodic)", "v(shorting)", "i(vel)"]
 
 
-def rises(time, enable, swing=0.5):
-    low, high = min(enable), max(enable)
-    if high - low < swing:
-        return []
-    return [at for at, rising in edges(time, enable, (low + high) / 2) if rising]
-
-
 def phase_charge(time, current, window, sign, code, others):
     """Charge over the window and its turn-off tail, cut at the next edge of another enable."""
-    later = [edge for edge in others if edge > window[0]]
-    limit = max(window[1], min(later)) if later else None
-    return measure.phase_charge(time, current, window, sign, code, limit=limit)
+    return measure.phase_charge(time, current, window, sign, code,
+                                limit=next_rise(window, others))
 
 
 def train(table, codes):

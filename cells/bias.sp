@@ -4,6 +4,10 @@
 XMref iref_s iref vss vss sg13_hv_nmos w=10u l=20u ng=10 $ ten dac units, 0.5 uA each
 XMrefc iref vcn iref_s vss sg13_hv_nmos w=10u l=1u $ holds iref_s at the unit drain level
 
+* start-up, off once running because iref sits about 0.7 V below vcn
+* with no current the reference lifts iref towards vdd, which pulls vcn up
+XMsu vdd iref vcn vss sg13_hv_nmos w=1u l=2u
+
 * pmos line
 XMpm pm_s iref vss vss sg13_hv_nmos w=10u l=20u ng=10 $ copies iref, 5 uA
 XMpmc vpb vcn pm_s vss sg13_hv_nmos w=10u l=1u

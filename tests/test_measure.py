@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import os
 import tempfile
 import unittest
@@ -24,14 +25,14 @@ def level(t, window, high=1.2):
 
 
 def pulse(cathodic_current=-630e-6, anodic_current=630e-6, idle=150e-6, cathodic=CATHODIC,
-          anodic=ANODIC, end=150e-6):
+          anodic=ANODIC, end=150e-6, shorting=None, discharge=0.0):
     times = []
     t = 0.0
     while t <= end + 1e-12:
         times.append(t)
         t += STEP
     # edges fall between points, so place a point on each edge corner
-    for window in (cathodic, anodic):
+    for window in (cathodic, anodic) + ((shorting,) if shorting else ()):
         for corner in window:
             times += [corner, corner + EDGE]
     times = sorted(set(round(t, 12) for t in times))
@@ -39,10 +40,13 @@ def pulse(cathodic_current=-630e-6, anodic_current=630e-6, idle=150e-6, cathodic
     rows = []
     for t in times:
         enable_c, enable_a = level(t, cathodic), level(t, anodic)
+        enable_s = level(t, shorting) if shorting else 0.0
         out = cathodic_current if enable_c > 0.6 else anodic_current if enable_a > 0.6 else 0.0
         quiescent = idle if out == 0 else idle + 2e-6
         vdd = -(quiescent + max(out, 0.0))
-        rows.append([t, enable_c, enable_a, 0.0, out, vdd, -1e-9, 5e-6, 1.65])
+        if enable_s > 0.6:
+            out = discharge
+        rows.append([t, enable_c, enable_a, enable_s, out, vdd, -1e-9, 5e-6, 1.65])
     return rows
 
 
@@ -116,6 +120,30 @@ class ChannelTest(unittest.TestCase):
         self.assertAlmostEqual(low_anodic["cathodic_error_pct"], 2.0, delta=0.05)
         self.assertAlmostEqual(low_cathodic["anodic_error_pct"], 2.0, delta=0.05)
 
+    def test_discharge_after_anodic_phase_not_counted(self):
+        # 0.4 V left on the electrode discharges through 1 kOhm once shorting is asserted
+        shorting = (ANODIC[1], 140e-6)
+        figures = self.figures(pulse(shorting=shorting, discharge=-400e-6))
+        self.assertAlmostEqual(figures["anodic_charge_nc"], 31.5, delta=0.02)
+        self.assertLess(figures["charge_error_pct"], 0.05)
+
+    def test_shorting_cuts_the_anodic_tail(self):
+        # counting 1 us of the discharge would read 0.4 nC low, 1.3 %
+        shorting = (ANODIC[1], 140e-6)
+        reference = self.figures(pulse(shorting=shorting))
+        figures = self.figures(pulse(shorting=shorting, discharge=-400e-6))
+        self.assertAlmostEqual(figures["anodic_charge_nc"], reference["anodic_charge_nc"],
+                               delta=1e-3)
+
+    def test_phase_imbalance(self):
+        figures = self.figures(pulse(anodic_current=623.7e-6))
+        self.assertAlmostEqual(figures["phase_imbalance_pct"], 1.0, delta=0.02)
+        figures = self.figures(pulse(cathodic_current=-623.7e-6))
+        self.assertAlmostEqual(figures["phase_imbalance_pct"], 1.0, delta=0.02)
+        figures = self.figures(pulse(cathodic_current=-617.4e-6, anodic_current=642.6e-6))
+        self.assertAlmostEqual(figures["phase_imbalance_pct"], 4.0, delta=0.05)
+        self.assertLess(self.figures(pulse())["phase_imbalance_pct"], 0.01)
+
     def test_phases_swapped(self):
         with self.assertRaises(measure.MeasureError):
             self.figures(pulse(cathodic=ANODIC, anodic=CATHODIC))
@@ -175,6 +203,59 @@ class SupplyTest(unittest.TestCase):
             self.figures(rows)
 
 
+def ramp_up(tau=2e-6, delay=0.0, final=630e-6, end=100e-6, vdd=3.3):
+    """vdd ramped in 10 us, sink current rising from delay past 90 % of vdd with tau."""
+    rows = []
+    steps = int(end / STEP)
+    for index in range(steps + 1):
+        t = index * STEP
+        supply = vdd * min(1.0, t / 10e-6)
+        since = t - 9e-6 - delay
+        current = final * (1 - math.exp(-since / tau)) if since > 0 else 0.0
+        rows.append([t, supply, -current])
+    return rows
+
+
+class StartupTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = Folder()
+        self.addCleanup(self.folder.folder.cleanup)
+
+    def figures(self, rows):
+        self.folder.write("startup.txt", rows, ["time", "v(vdd)", "i(vout)"])
+        return measure.startup(self.folder.table("startup.txt", measure.COLUMNS["startup"]))
+
+    def test_exponential_settling(self):
+        # within 1 % after tau ln(100), 9.21 us for tau = 2 us
+        figures = self.figures(ramp_up())
+        self.assertAlmostEqual(figures["vdd_90_us"], 9.0, delta=0.01)
+        self.assertAlmostEqual(figures["settle_us"], 9.21, delta=0.11)
+        self.assertAlmostEqual(figures["final_ua"], 630.0, delta=0.01)
+
+    def test_factor_of_two(self):
+        figures = self.figures(ramp_up(tau=4e-6))
+        self.assertAlmostEqual(figures["settle_us"], 18.42, delta=0.11)
+
+    def test_late_start(self):
+        figures = self.figures(ramp_up(delay=30e-6))
+        self.assertAlmostEqual(figures["settle_us"], 39.21, delta=0.11)
+
+    def test_never_starts_fails_the_row(self):
+        figures = self.figures(ramp_up(final=0.0))
+        self.assertGreater(figures["settle_us"], 50.0)
+
+    def test_starts_at_a_wrong_current(self):
+        figures = self.figures(ramp_up(final=300e-6))
+        self.assertGreater(figures["settle_us"], 50.0)
+
+    def test_vdd_never_rises(self):
+        rows = ramp_up()
+        for row in rows:
+            row[1] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            self.figures(rows)
+
+
 class InputTest(unittest.TestCase):
     def setUp(self):
         self.folder = Folder()
@@ -202,6 +283,10 @@ class InputTest(unittest.TestCase):
         rows[100] = rows[100][:-1]
         self.folder.write("channel.txt", rows)
         self.assertEqual(self.run_main(), 1)
+
+    def test_startup_missing_column(self):
+        self.folder.write("startup.txt", [row[:2] for row in ramp_up()], ["time", "v(vdd)"])
+        self.assertEqual(self.run_main("startup"), 1)
 
     def test_empty_file(self):
         open(os.path.join(self.folder.path, "supply.txt"), "w").close()

@@ -1,0 +1,48 @@
+mimsy channel, bias start-up with vdd ramped from zero, full-scale sink current
+
+.include "$ROOT/levels/sink.sp"
+.include "$ROOT/levels/source.sp"
+.include "$ROOT/levels/mimsy.sp"
+
+.param ramp=10u
+.param vddl_delay=0
+
+vvdd vdd 0 pwl(0 0 {ramp} {vdd})
+vvddl vddl 0 pwl(0 0 {vddl_delay} 0 {vddl_delay + ramp} {vddl})
+
+* reference through a bench pmos mirror from vdd, fed once vdd passes about 1 V
+ibias refin 0 pwl(0 0 {0.3 * ramp} 0 {ramp} 5u)
+xrefin refin refin vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+crefin refin vdd 1p
+xrefout irefa refin vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+viref irefa iref 0
+
+xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
+
+* code 63 and cathodic from vddl, shorting off
+vlow low 0 0
+xb0 d0 vddl vddl 0 sg13g2_buf_2
+xb1 d1 vddl vddl 0 sg13g2_buf_2
+xb2 d2 vddl vddl 0 sg13g2_buf_2
+xb3 d3 vddl vddl 0 sg13g2_buf_2
+xb4 d4 vddl vddl 0 sg13g2_buf_2
+xb5 d5 vddl vddl 0 sg13g2_buf_2
+xbcath cathodic vddl vddl 0 sg13g2_buf_2
+xbanod anodic low vddl 0 sg13g2_buf_2
+xbshort shorting low vddl 0 sg13g2_buf_2
+
+* out held at vdd/2 as vdd rises, anodic current reads positive
+vout out 0 pwl(0 0 {ramp} {vdd / 2})
+rret ret half 100
+vhalf half 0 pwl(0 0 {ramp} {vdd / 2})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vdd) v(vddl) i(vout) i(viref) v(xdut.vcn)
+tran 20n 100u 0 100n
+wrdata startup.txt v(vdd) v(vddl) i(vout) i(viref) v(xdut.vcn)
+.endc
+.end
