@@ -19,9 +19,11 @@ XMoff gout cathb vss vss sg13_hv_nmos w=4u l=0.45u
 * enable edge charge, so the phase starts within about 15 ns
 * the amplifier slews the gate at about 2 V/us, so the kick lifts it to its on level instead
 XCkick gout cath cap_cmim w=34u l=34u $ 1.74 pF
-* the output device takes charge from the nin line as it leaves triode, which the line's
-* 130 ns loop would return as a 60 % overshoot; the opposite edge hands it back
-XCcomp nin cathb cap_cmim w=25u l=25u $ 0.94 pF
+
+* the output device takes charge from the nin line as it leaves triode, a 60 % overshoot
+* at full scale; mid falls by the plain cascode's overdrive at the same moment and hands it
+* back, in proportion to the current from code 1 to 63
+XCreturn nin mid cap_cmim w=58u l=58u $ 5.05 pF
 
 * wire loads
 XCnin nin vss cparasitic c=100f
