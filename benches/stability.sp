@@ -37,7 +37,7 @@ xbuf_anodic anodic in_anodic vddl 0 sg13g2_buf_2
 xbuf_shorting shorting in_shorting vddl 0 sg13g2_buf_2
 
 * channel level
-xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp vcsp bias
+xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
 xls0 vdd vddl 0 d0 c0 c0b level_shifter
 xls1 vdd vddl 0 d1 c1 c1b level_shifter
@@ -52,7 +52,7 @@ xlsshort vdd vddl 0 shorting short shortb level_shifter
 xdac vdd 0 iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
 
 xsource vdd 0 idac src_xin gate_srcin src_xout gate_srcout out anod anodb src_xturn gate_srcturn turn
-+ vcsp source_core
++ source_core
 xsource_input vdd 0 src_xin vrp drv_srcin vpb vnb vcna aux_p
 xsource_turn vdd 0 src_xturn vrp drv_srcturn vpb vnb vcna aux_p
 xsource_output vdd 0 src_xout vrp drv_srcout vpb vnb vcna aux_p

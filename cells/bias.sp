@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vcn vnb vcna vpb vcpa vcs vrn vrp vcsp
+.subckt bias vdd vss iref vcn vnb vcna vpb vcpa vcs vrn vrp
 
 * reference, high-swing cascode; iref is also the dac gate line
 XMref iref_s iref vss vss sg13_hv_nmos w=10u l=20u ng=10 $ ten dac units, 0.5 uA each
@@ -31,11 +31,6 @@ XMcpa vcpa vcpa vdd vdd sg13_hv_pmos w=2u l=1.1u $ about vdd - 1.1 V
 XMcsn vcs vnb vss vss sg13_hv_nmos w=5u l=2u $ 5 uA
 XMcs vcs vcs vdd vdd sg13_hv_pmos w=2u l=1.1u $ about vdd - 1.1 V
 XCcs vcs vss cap_cmim w=26u l=26u $ 1 pF against the cascode's gate-drain coupling
-
-* source second cascode gate, the mirror image of vcs
-XMcspp vcsp vpb vdd vdd sg13_hv_pmos w=10u l=2u ng=2 $ 5 uA
-XMcsp vcsp vcsp vss vss sg13_hv_nmos w=1u l=2.5u $ about 1.1 V
-XCcsp vcsp vss cap_cmim w=26u l=26u $ 1 pF
 
 * mirror drain references
 XMrnp vrn vpb vdd vdd sg13_hv_pmos w=10u l=2u ng=2 $ 5 uA

@@ -1,4 +1,4 @@
-.subckt source_core vdd vss pin xin gin xout gamp out anod anodb xturn gturn turn vcsp
+.subckt source_core vdd vss pin xin gin xout gamp out anod anodb xturn gturn turn
 
 * input side, regulated at xin, sinks the dac current
 XMin xin pin vdd vdd sg13_hv_pmos w=168u l=2.4u ng=4 $ 403 um2 at gm/id 10 for 31.5 uA, long against the length draw
@@ -10,10 +10,7 @@ XMturnc turn gturn xturn vdd sg13_hv_pmos w=80u l=0.5u ng=2
 
 * 1:20 output, regulated at xout
 XMout xout pin vdd vdd sg13_hv_pmos w=3360u l=2.4u ng=80 $ twenty input devices, 8064 um2
-XMoutc mid gout xout vdd sg13_hv_pmos w=1000u l=0.5u ng=40 $ vdsat near 0.17 V at 630 uA
-
-* plain second cascode, for the line's charge return as in the sink
-XMouts out vcsp mid vdd sg13_hv_pmos w=1000u l=0.5u ng=40
+XMoutc out gout xout vdd sg13_hv_pmos w=1000u l=0.5u ng=40 $ vdsat near 0.17 V at 630 uA
 
 * anodic enable, cascode gate to vdd when off
 XMsp gamp anodb gout vdd sg13_hv_pmos w=20u l=0.4u
@@ -22,13 +19,11 @@ XMoff gout anod vdd vdd sg13_hv_pmos w=8u l=0.4u
 
 * enable edge charge, as in the sink
 XCkick gout anodb cap_cmim w=18u l=18u $ 0.49 pF
-XCreturn pin mid cap_cmim w=40u l=40u $ 2.4 pF
 
 * wire loads
 XCpin pin vdd cparasitic c=100f
 XCxout xout vdd cparasitic c=50f
 XCgout gout vdd cparasitic c=30f
-XCmid mid vdd cparasitic c=30f
 XCturn turn vss cparasitic c=50f
 XCout out vss cparasitic c=100f
 .ends source_core

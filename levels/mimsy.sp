@@ -1,6 +1,6 @@
 .subckt mimsy vdd vddl vss iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret
 
-xbias vdd vss iref vcn vnb vcna vpb vcpa vcs vrn vrp vcsp bias
+xbias vdd vss iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
 xls0 vdd vddl vss d0 c0 c0b level_shifter
 xls1 vdd vddl vss d1 c1 c1b level_shifter
@@ -13,7 +13,7 @@ xlsanod vdd vddl vss anodic anod anodb level_shifter
 xlsshort vdd vddl vss shorting short shortb level_shifter
 
 xdac vdd vss iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
-xsource vdd vss idac out turn anod anodb vrp vpb vnb vcna vcsp source
+xsource vdd vss idac out turn anod anodb vrp vpb vnb vcna source
 xsink vdd vss turn out cath cathb vrn vcs vpb vnb vcpa sink
 xshort vss vdd short shortb out ret shorting_switch
 
