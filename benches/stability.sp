@@ -56,10 +56,12 @@ xsource vdd 0 idac src_xin gate_srcin src_xout gate_srcout out anod anodb src_xt
 xsource_input vdd 0 src_xin vrp drv_srcin vpb vnb vcna aux_p
 xsource_turn vdd 0 src_xturn vrp drv_srcturn vpb vnb vcna aux_p
 xsource_output vdd 0 src_xout vrp drv_srcout vpb vnb vcna aux_p
+xsource_return vdd idac src_xin anod anodb source_return
 
 xsink vdd 0 turn snk_xin gate_sinkin snk_xout gate_sinkout out cath cathb vcs sink_core
 xsink_input vdd 0 snk_xin vrn drv_sinkin vpb vnb vcpa aux_n
 xsink_output vdd 0 snk_xout vrn drv_sinkout vpb vnb vcpa aux_n
+xsink_return 0 turn snk_xin cath cathb sink_return
 
 xshort 0 vdd short shortb out ret shorting_switch
 xcout out 0 cparasitic c=200f

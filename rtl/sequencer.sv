@@ -40,16 +40,19 @@ module sequencer #(
   state_t state;
   logic [COUNT_WIDTH-1:0] count;
 
+  // reset leaves one unit in the dac, so the mirror gate lines never drift off; from code 0
+  // they take about 60 us to reach code 1, against 25 us for a step from 63 down to 1
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
       count    <= '0;
-      code     <= '0;
+      code     <= 6'd1;
       cathodic <= 1'b0;
       anodic   <= 1'b0;
       shorting <= 1'b0;
     end else if (state == IDLE) begin
-      if (start) begin
+      // a start at amplitude 0 is ignored, which keeps the lines alive
+      if (start && amplitude != '0) begin
         code  <= amplitude;
         state <= SETTLE;
         count <= COUNT_WIDTH'(SETTLE_CYCLES - 1);
