@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(cathodic) v(anodic) v(shorting) i(vel) i(vvdd) i(vvddl) i(viref) v(out)
-tran 20n 180u 0 20n
+tran 20n 215u 0 20n
 wrdata channel.txt v(cathodic) v(anodic) v(shorting) i(vel) i(vvdd) i(vvddl) i(viref) v(out)
 .endc
 .end

@@ -5,13 +5,14 @@ mimsy channel, code 1 after reset and after a full-scale pulse, sequencer in the
 .include "$ROOT/levels/mimsy.sp"
 .include "$ROOT/benches/sequencer_drive.inc"
 
-* code 1 on the first idle cycle after reset, then 63, then 1, 200 us apart so that every
-* pulse is back in idle for settle times up to 39 cycles
+* code 1 on the first idle cycle after reset, then 63, then 1; the first pulse settles for
+* the 96-cycle wake time and the others for 32 cycles, so starts 260 us apart leave every
+* pulse back in idle
 .param seq_start=3.3u
 .param seq_amplitude=1
-.param seq_start2=203.3u
+.param seq_start2=263.3u
 .param seq_amplitude2=63
-.param seq_start3=403.3u
+.param seq_start3=463.3u
 .param seq_amplitude3=1
 
 vvdd vdd 0 {vdd}
@@ -32,14 +33,14 @@ rleak elmid ret 1meg
 rret ret half 100
 vhalf half 0 {vdd / 2}
 
-* the run ends 2 us after the last anodic phase with a 32-cycle settle
+* the run ends 2 us after the last anodic phase
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(cathodic) v(anodic) v(shorting) i(vel) v(out)
-tran 20n 548u 0 20n
+tran 20n 608u 0 20n
 wrdata channel_code1.txt v(cathodic) v(anodic) v(shorting) i(vel) v(out)
 .endc
 .end

@@ -39,15 +39,15 @@ xbuf_shorting shorting in_shorting vddl 0 sg13g2_buf_2
 * channel level
 xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
-xls0 vdd vddl 0 d0 c0 c0b level_shifter
-xls1 vdd vddl 0 d1 c1 c1b level_shifter
-xls2 vdd vddl 0 d2 c2 c2b level_shifter
-xls3 vdd vddl 0 d3 c3 c3b level_shifter
-xls4 vdd vddl 0 d4 c4 c4b level_shifter
-xls5 vdd vddl 0 d5 c5 c5b level_shifter
-xlscath vdd vddl 0 cathodic cath cathb level_shifter
-xlsanod vdd vddl 0 anodic anod anodb level_shifter
-xlsshort vdd vddl 0 shorting short shortb level_shifter
+xls0 vdd vddl 0 d0 c0 c0b vnb vpb level_shifter
+xls1 vdd vddl 0 d1 c1 c1b vnb vpb level_shifter
+xls2 vdd vddl 0 d2 c2 c2b vnb vpb level_shifter
+xls3 vdd vddl 0 d3 c3 c3b vnb vpb level_shifter
+xls4 vdd vddl 0 d4 c4 c4b vnb vpb level_shifter
+xls5 vdd vddl 0 d5 c5 c5b vnb vpb level_shifter
+xlscath vdd vddl 0 cathodic cath cathb vnb vpb level_shifter
+xlsanod vdd vddl 0 anodic anod anodb vnb vpb level_shifter
+xlsshort vdd vddl 0 shorting short shortb vnb vpb level_shifter
 
 xdac vdd 0 iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
 

@@ -6,16 +6,19 @@ mimsy channel, bias start-up with vdd ramped from zero, full-scale sink current
 
 .param ramp=10u
 .param vddl_delay=0
+.csparam stop = {vddl_delay + 100u}
 
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {vddl_delay} 0 {vddl_delay + ramp} {vddl})
 
 * reference through a bench pmos mirror from vdd, fed once vdd passes about 1 V
-ibias refin 0 pwl(0 0 {0.3 * ramp} 0 {ramp} 5u)
+ibias refsource 0 pwl(0 0 {0.3 * ramp} 0 {ramp} 5u)
+rrefsource refin refsource 10k
 xrefin refin refin vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 crefin refin vdd 1p
 xrefout irefa refin vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 viref irefa iref 0
+crefout irefa vdd 1p
 
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 
@@ -41,8 +44,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(vddl) i(vout) i(viref) v(xdut.vcn)
-tran 20n 100u 0 100n
-wrdata startup.txt v(vdd) v(vddl) i(vout) i(viref) v(xdut.vcn)
+save v(vdd) v(vddl) i(vout) i(viref) i(vvdd) v(xdut.vcn) v(xdut.cath) v(xdut.anod) v(xdut.short)
+tran 20n $&stop 0 100n
+wrdata startup.txt v(vdd) v(vddl) i(vout) i(viref) i(vvdd) v(xdut.vcn) v(xdut.cath) v(xdut.anod) v(xdut.short)
 .endc
 .end

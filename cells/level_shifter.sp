@@ -1,4 +1,4 @@
-.subckt level_shifter vdd vddl vss in out outb
+.subckt level_shifter vdd vddl vss in out outb vnb vpb
 
 * input inverter on vddl
 XMN0 inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -16,6 +16,11 @@ XMN2 x inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2
 XMP1 xb x vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
 * narrow and long so the input pair wins
 XMP2 x xb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+
+* weak keepers from the bias settle the latch with the output low while vddl is absent,
+* where both inputs are off and the latch would otherwise sit part-way, drawing current
+XMkeepn x vnb vss vss sg13_hv_nmos w=1u l=10u $ about 0.2 uA
+XMkeepp xb vpb vdd vdd sg13_hv_pmos w=1u l=10u $ about 0.1 uA
 
 * output inverters
 * sized for about 1 pF within a few ns

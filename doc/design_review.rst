@@ -35,8 +35,9 @@ names the bench, test or run that covers the case now, or the part that will cov
      - One operating point at gm/I near 13 /V, drains at the fast corner's saturation voltage
        plus 50 mV, areas recomputed.
      - stability bench lists out and every regulated drain against its target. balance bench
-       with 30 samples at every corner. The listing of vds - vdsat for each mirror device is
-       not built yet and stands in signoff/pending.
+       with 30 samples at every corner. ``make operating-points`` lists vds - vdsat and gm/Id
+       of every mirror device at tt, slow, fast and ss 3.0 V 85 C
+       (doc/notes/operating-points.md).
    * - DR-4
      - costs charge and model agreement
      - A code change on the same edge as the cathodic enable, or the first pulse after reset,
@@ -44,9 +45,9 @@ names the bench, test or run that covers the case now, or the part that will cov
      - Start latches the code, and a settle state precedes the cathodic phase. Its default is
        now 32 cycles, set by case R2-1 below.
      - channel bench (start on the first idle cycle after reset, every corner). channel_code1
-       bench for the 0 to 1 and 63 to 1 changes (case R2-1 below). The run with the start
-       20 us later is not built yet. The sequencer's
-       self-checking bench is not built yet and stands in signoff/pending.
+       bench for the 63 to 1 change (case R2-1 below). The channel run with the start 20 us
+       later (doc/notes/code1-settling.md). The sequencer's self-checking bench is not built
+       yet and stands in signoff/pending.
    * - DR-5
      - costs flatness
      - At out = vdd - 0.5 V the sink's output cascode holds about 2.9 V, and impact
@@ -122,3 +123,108 @@ simulation that shows it, and both held.
        resistor is outside the discharge loop, so the figure is the electrode voltage over
        the current, less 1 kOhm.
      - shorting bench, project row shorting_switch (at most 250 Ohm) at every corner.
+
+Review of the first cut
+-----------------------
+
+The first whole channel was reviewed once more against its netlists and runs, with runs of
+its own on cases that the benches did not hold. Each case below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 22 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-11
+     - blocks balance
+     - Every MOS instance also draws its length once with a sigma of 3 nm, whatever its area.
+       On the 1.2 um PMOS mirrors that alone was about 0.3 % of current for each of the
+       turnaround and the source output, beside the threshold terms of the sink input and the
+       turnaround. The balance sigma came out at 0.87 % and sample 11 at 2.47 to 2.57 %.
+     - PMOS mirror devices at 2.4 um, sink mirror at 5.6 um, both at the first cut's widths,
+       after a one-group-at-a-time sensitivity run (doc/notes/balance-mismatch.md).
+     - balance, 30 samples at every corner. charge_code1, startup, the operating-point listing
+       and stability again with the larger gate lines.
+   * - DR-12
+     - blocks start-up
+     - The bias's cascode gate vcn feeds the branch that makes vpb, whose cascode gate is vcn
+       again, so the block can sit with no current. At the slow corner it stayed there.
+     - XMsu from vdd to vcn, gated by iref, which the reference lifts only while the bias is
+       dead (doc/notes/bias-startup.md).
+     - row startup at every corner. One run with vddl 100 us late.
+   * - DR-13
+     - costs charge balance
+     - The disabled sink's cascode gate sat at vss, so on enable nothing flowed for 0.3 us and
+       then the sink overshot to 696 uA. Cathodic charge was 0.73 % low against 0.12 % for the
+       anodic phase.
+     - An enable kick capacitor on each cascode gate, and a MOS dummy on each mirror gate line
+       that returns the charge the output device gives the line as it leaves triode
+       (doc/notes/phase-turn-on.md). The plan's gate held just below its on level leaked into
+       the electrode and still slewed.
+     - project rows phase_imbalance (at most 0.2 %) and phase_imbalance_stretch (0.1 %) on
+       the channel bench at every corner. charge_code1 for code 1.
+   * - DR-14
+     - costs CI time
+     - The linearity staircase cost 200 to 300 CPU s a sample and most of CI's CPU time. CI
+       took 34.5 to 61 minutes on 8 cores.
+     - A linearity bench at a tenth of the cost, with every code of both phases on
+       transistors (doc/notes/linearity-cost.md).
+     - ``.ci/run`` prints its own wall and CPU time.
+   * - DR-15
+     - makes a figure untrue
+     - The anodic charge window ran 1 us past the anodic enable's fall, into the shorting
+       phase, and counted the electrode's discharge.
+     - Every phase window ends at the next enable's rise (benches/measure.py).
+     - tests/test_measure.py: a pulse with 400 uA of discharge after the anodic phase must
+       keep its anodic charge.
+   * - DR-16
+     - costs balance once drawn
+     - In the drawn 1:20 sink, 1 ohm of source wiring that only the output sees moves its
+       current by 0.8 %, and a capacitance-only extraction does not show it.
+     - Output and input sources tied at one point with wide metal, the difference worked out
+       from the drawn metal (doc/notes/sink-source-line.md).
+     - the layout note, balance on the extracted sink.
+   * - DR-17
+     - makes a figure untrue
+     - The shorting bench took the open switch's leakage at code 0, where between real pulses
+       the code stays latched.
+     - The leakage is taken with code 63 held.
+     - shorting bench at every corner.
+
+Cases found in the revision
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 22 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-1
+     - blocks charge at low codes
+     - With the longer mirrors the gate lines about doubled. After reset the code was 0 and
+       both lines drifted off, so code 1 needed 59 to 69 us to settle in the sink and a
+       32-cycle settle left code 1 13.6 % low (channel_code1 at tt).
+     - Reset leaves code 1 in the DAC, and a start at amplitude 0 is ignored, so the lines
+       never drift off. The worst change is then 63 to 1, 21 us (doc/notes/code1-settling.md).
+     - charge_code1 at every corner.
+   * - R3-2
+     - costs charge at full scale
+     - Each output device gives part of its channel charge to the shared mirror gate line as
+       its drain leaves the rail, a 60 to 70 % overshoot once the phase starts fast. A
+       capacitor that returns a fixed charge broke code 1 (14.5 % low).
+     - The MOS dummies of DR-13, whose charge scales with the code.
+     - phase_imbalance, charge and charge_code1 at every corner.
+   * - R3-3
+     - costs supply current, open
+     - With vdd up and vddl absent, the level-shifter latches have no defined state and their
+       output inverters draw 1.7 to 4.9 mA from vdd. No enable is asserted.
+     - None yet. The level shifters need a defined state without vddl.
+     - startup bench with vddl 100 us late, run once (doc/notes/bias-startup.md).

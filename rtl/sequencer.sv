@@ -1,5 +1,6 @@
 module sequencer #(
   parameter int SETTLE_CYCLES   = 32,
+  parameter int WAKE_CYCLES     = 96,
   parameter int CATHODIC_CYCLES = 50,
   parameter int GAP_CYCLES      = 10,
   parameter int ANODIC_CYCLES   = 50,
@@ -15,17 +16,18 @@ module sequencer #(
   output logic       shorting
 );
 
-  function automatic int longest(input int a, b, c, d, e);
+  function automatic int longest(input int a, b, c, d, e, f);
     longest = a;
     if (b > longest) longest = b;
     if (c > longest) longest = c;
     if (d > longest) longest = d;
     if (e > longest) longest = e;
+    if (f > longest) longest = f;
   endfunction
 
   // every phase must last at least one cycle, because the counter loads its width less one
-  localparam int LONGEST = longest(SETTLE_CYCLES, CATHODIC_CYCLES, GAP_CYCLES, ANODIC_CYCLES,
-                                   SHORTING_CYCLES);
+  localparam int LONGEST = longest(SETTLE_CYCLES, WAKE_CYCLES, CATHODIC_CYCLES, GAP_CYCLES,
+                                   ANODIC_CYCLES, SHORTING_CYCLES);
   localparam int COUNT_WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
 
   typedef enum logic [2:0] {
@@ -39,13 +41,16 @@ module sequencer #(
 
   state_t state;
   logic [COUNT_WIDTH-1:0] count;
+  logic cold;
 
   // reset leaves one unit in the dac, so the mirror gate lines never drift off; from code 0
-  // they take about 60 us to reach code 1, against 25 us for a step from 63 down to 1
+  // they take up to 70 us to reach code 1, against 21 us for a step from 63 down to 1.
+  // the lines start from off at power-up, so the first start after reset settles longer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
       count    <= '0;
+      cold     <= 1'b1;
       code     <= 6'd1;
       cathodic <= 1'b0;
       anodic   <= 1'b0;
@@ -55,7 +60,8 @@ module sequencer #(
       if (start && amplitude != '0) begin
         code  <= amplitude;
         state <= SETTLE;
-        count <= COUNT_WIDTH'(SETTLE_CYCLES - 1);
+        count <= cold ? COUNT_WIDTH'(WAKE_CYCLES - 1) : COUNT_WIDTH'(SETTLE_CYCLES - 1);
+        cold  <= 1'b0;
       end
     end else if (count != '0) begin
       count <= count - 1'b1;
