@@ -34,7 +34,7 @@ XCcs vcs vss cap_cmim w=26u l=26u $ 1 pF against the cascode's gate-drain coupli
 
 * mirror drain references
 XMrnp vrn vpb vdd vdd sg13_hv_pmos w=10u l=2u ng=2 $ 5 uA
-XRrn vrn vss vss rppd w=0.5u l=104u b=0 $ 52 kohm, 0.26 V
+XRrn vrn vss vss rppd w=0.5u l=112u b=0 $ 58 kohm, 0.29 V, 50 mV above the sink mirror's vdsat at the fast corner
 XMrpn vrp vnb vss vss sg13_hv_nmos w=5u l=2u $ 5 uA
 XRrp vdd vrp vss rppd w=0.5u l=104u b=0
 

@@ -24,37 +24,49 @@ agreed to five digits at tt and slow.
 ## Start-up bench
 
 benches/startup.sp ramps vdd and vddl from zero in 10 us. The reference comes from a bench
-PMOS mirror on vdd, whose input current follows the ramp from 3 us on, with 1 pF on its gate
-line. The code is 63 and cathodic is asserted, both from vddl through the standard-cell
+PMOS mirror on vdd, whose input current follows the ramp from 3 us on through 10 kOhm, with
+1 pF on each of the mirror's nodes. The code is 63 and cathodic is asserted, both from vddl through the standard-cell
 drivers, and out is held at vdd/2 by a source that follows the ramp. settle_us is the time
 from vdd at 90 % of its final value until the sink current stays within 1 % of its final
 value (the mean of the last 5 us of a 100 us run). A block that never starts, or starts at a
 current more than 10 % away from 630 uA, gets the whole rest of the record, so the row fails.
 
-Without the 1 pF on the bench mirror's gate line, the run stopped at 7.5 us with "timestep too
-small" at that node, where the ramped input current met the mirror coming out of cut-off.
 
 | Corner | settle_us | Final current | Run |
 |---|---|---|---|
-| tt | 1.82 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit f4b98eb |
-| slow | 1.74 us | 632.4 uA | the same, `--corner slow` |
-| fast | 1.92 us | 634.7 uA | the same, `--corner fast` |
+| tt | 1.25 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit 2047c2c |
+| slow | 1.20 us | 632.5 uA | the same, `--corner slow` |
+| fast | 1.39 us | 634.7 uA | the same, `--corner fast` |
 
 The final current is 0.5 % above the 630 uA of the other benches, because the bench mirror
 gives a little more than 5 uA with its output at iref's level.
 
 ## vddl after vdd
 
-The same deck was run with vddl rising 100 us after vdd (copies of the run deck of commit
-f4b98eb with vddl_delay = 100u and a 220 us run, at tt, slow and fast).
+The start-up deck was run with vddl rising 100 us after vdd
+(`signoff sim signoff/mimsy.toml startup --corner X --at vddl_delay=100e-6`, a 200 us run).
 
-While vddl is low, both inputs of every level shifter are off, so its latch has no defined
-state. All nine latches settled part-way, with every shifter output between 0.1 and 0.4 V.
-No enable was asserted and the output current stayed below 0.4 uA. The output inverters then
-conduct from both sides, and the channel drew 1.7 mA from vdd at slow, 2.9 mA at tt and
-4.9 mA at fast until vddl came up. Within 5 to 9 us of vddl's rise the latches followed
-their inputs, cathodic was asserted and the sink settled at its full-scale current, with the
-supply current back at 162 to 164 uA.
+While vddl is low, both inputs of every level shifter are off. In the first run (copies of the
+run deck of commit f4b98eb), all nine latches settled part-way, every shifter output sat
+between 0.1 and 0.4 V, and the output inverters conducted from both sides: the channel drew
+1.7 mA from vdd at slow, 2.9 mA at tt and 4.9 mA at fast until vddl came up. No enable was
+asserted and the output current stayed below 0.4 uA.
 
-The output is therefore safe with vddl late, but the supply current is not. The level
-shifters have no defined state without vddl, and this is an open item of the design.
+Each level shifter now has two weak keepers from the bias lines, an NMOS of about 0.2 uA on
+x (gate vnb) and a PMOS of about 0.1 uA on xb (gate vpb). Without inputs the latch settles
+with its output low and its inverted output high, which is the disabled state of every
+enable. A keeper on x alone was not enough: at fast the anodic latch came up the other way
+during the vdd ramp, before the bias ran, and the keeper could not pull it back. In normal
+operation a latch whose input is high carries the two keeper currents, about 0.3 uA.
+
+| Corner | Supply current without vddl | Enables | Output within 1 % after vddl crosses half | Supply current after |
+|---|---|---|---|---|
+| tt | 126.5 uA | 0 V | 4.1 us | 165.6 uA |
+| slow | 125.7 uA | 0 V | 5.4 us | 164.8 uA |
+| fast | 127.3 uA | 0 V | 2.8 us | 166.4 uA |
+
+The output current stayed below 7 uA before vddl rose, the capacitive current of the output
+node while vdd and out ramp. These runs are on commit 2047c2c, with the bench's reference
+fed through 10 kOhm and 1 pF on each of its nodes. With the reference's current source
+straight on the mirror's gate line, ngspice stopped with "timestep too small" at that node
+when the bias started or the sink turned on.
