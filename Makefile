@@ -5,7 +5,7 @@ SAMPLES := 30
 
 include rtl/sequencer.mk
 
-.PHONY: typ corners mc unit test
+.PHONY: typ corners mc operating-points crossings unit test
 
 typ: cosim
 	signoff sim $(CONFIG) channel --corner tt
@@ -20,8 +20,27 @@ mc: cosim
 		done; \
 	done
 
+# the listing reads device names, so it runs on the schematic
+operating-points:
+	for corner in tt slow fast; do \
+		signoff sim benches/operating_points.toml operating_points --corner $$corner --schematic || exit 1; \
+	done
+	signoff sim benches/operating_points.toml operating_points --corner slow --at temp=85 --schematic
+
+CROSSINGS := ss_cold_36,ss_hot_30,ss_hot_36,ff_hot_30,sf,fs,ff_wcs,ss_bcs
+
+# each block's shortest bench once at the crossings, outside CI
+crossings: cosim layout
+	signoff sim benches/crossings.toml startup sink_compliance source_compliance supply shorting \
+		stability --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml balance --samples 0 --corner $(CROSSINGS) \
+		--out build/signoff/crossings-balance
+
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-test: unit cosim
+test: unit cosim rules
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+include layout/layout.mk
+include layout/rules.mk

@@ -11,6 +11,9 @@ REASONS = {
     "switch": "a few tens of mV at the group's current, both sides equal",
 }
 
+# widest finger of a cascode or switch in the drawn slices
+FINGER = 4
+
 
 def group(bit, first_unit):
     units = 2 ** bit
@@ -20,12 +23,16 @@ def group(bit, first_unit):
         reason = f" $ {REASONS['unit']}" if number == 1 else ""
         lines.append(f"XMu{number} m{bit} vbn vss vss {UNIT}{reason}")
     first = bit == 0
-    lines.append(f"XMc{bit} s{bit} vcn m{bit} vss sg13_hv_nmos w={units}u l=1u"
+    lines.append(f"XMc{bit} s{bit} vcn m{bit} vss sg13_hv_nmos w={units}u l=1u{fingers(units)}"
                  + (f" $ {REASONS['cascode']}" if first else ""))
-    lines.append(f"XMon{bit} idac d{bit}b s{bit} vdd sg13_hv_pmos w={switch}u l=0.5u"
+    lines.append(f"XMon{bit} idac d{bit}b s{bit} vdd sg13_hv_pmos w={switch}u l=0.5u{fingers(switch)}"
                  + (f" $ {REASONS['switch']}" if first else ""))
-    lines.append(f"XMoff{bit} vdd d{bit} s{bit} vdd sg13_hv_pmos w={switch}u l=0.5u")
+    lines.append(f"XMoff{bit} vdd d{bit} s{bit} vdd sg13_hv_pmos w={switch}u l=0.5u{fingers(switch)}")
     return lines
+
+
+def fingers(width):
+    return f" ng={width // FINGER}" if width > FINGER else ""
 
 
 def netlist():
@@ -36,10 +43,7 @@ def netlist():
         lines.append("")
         lines += group(bit, unit)
         unit += 2 ** bit
-    lines += ["", "* wire loads",
-              "XCvbn vbn vss cparasitic c=200f",
-              "XCidac idac vss cparasitic c=100f",
-              ".ends dac"]
+    lines.append(".ends dac")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,43 @@
+mimsy dac, full-scale current at code 63 into the source input level
+
+.include "$ROOT/cells/bias.sp"
+.include "$ROOT/cells/level_shifter.sp"
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+* reference, 1 Gohm across the source
+iref vdd irefa 5u
+riref vdd irefa 1g
+viref irefa iref 0
+
+* code 63 through the standard-cell drivers and the level shifters
+vcode code 0 {vddl}
+xb0 d0 code vddl 0 sg13g2_buf_2
+xb1 d1 code vddl 0 sg13g2_buf_2
+xb2 d2 code vddl 0 sg13g2_buf_2
+xb3 d3 code vddl 0 sg13g2_buf_2
+xb4 d4 code vddl 0 sg13g2_buf_2
+xb5 d5 code vddl 0 sg13g2_buf_2
+xls0 vdd vddl 0 d0 c0 c0b vnb vpb level_shifter
+xls1 vdd vddl 0 d1 c1 c1b vnb vpb level_shifter
+xls2 vdd vddl 0 d2 c2 c2b vnb vpb level_shifter
+xls3 vdd vddl 0 d3 c3 c3b vnb vpb level_shifter
+xls4 vdd vddl 0 d4 c4 c4b vnb vpb level_shifter
+xls5 vdd vddl 0 d5 c5 c5b vnb vpb level_shifter
+
+xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
+xdut vdd 0 iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
+
+* idac held near the gate level of the pmos input side
+vidac idac 0 {vdd - 1}
+
+.control
+set num_threads=1
+option numdgt=9
+op
+let full_scale_ua = -i(vidac) * 1e6
+let lsb_error_pct = (full_scale_ua / 31.5 - 1) * 100
+print full_scale_ua lsb_error_pct
+.endc
+.end

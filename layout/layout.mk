@@ -1,0 +1,20 @@
+LAYOUT_DIR := build/layout
+LAYOUT_CELLS := dac sink_core aux_n
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+
+# every bench simulates the extracted cells, and signoff extracts them from these files
+test typ corners mc: layout
+
+# magic waits on its console unless stdin is closed; each script writes its GDS into the
+# working directory, which is cleared first so that no stale .mag shadows a generated cell
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	rm -rf $(LAYOUT_DIR)/$*.run
+	mkdir -p $(LAYOUT_DIR)/$*.run
+	cd $(LAYOUT_DIR)/$*.run && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/$*.run/$*.gds || { cat $(LAYOUT_DIR)/$*.run/magic.log; exit 1; }
+	mv $(LAYOUT_DIR)/$*.run/$*.gds $@

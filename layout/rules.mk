@@ -1,0 +1,7 @@
+RULES_CELLS := dac sink_core aux_n
+
+# the layout folder exists, so layout must be phony to be remade
+.PHONY: rules layout
+
+rules: layout
+	python3 layout/rules.py $(RULES_CELLS:%=build/layout/%.gds)
