@@ -10,7 +10,7 @@ test typ corners mc: layout
 
 # magic waits on its console unless stdin is closed; each script writes its GDS into the
 # working directory, which is cleared first so that no stale .mag shadows a generated cell
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf $(LAYOUT_DIR)/$*.run
 	mkdir -p $(LAYOUT_DIR)/$*.run
 	cd $(LAYOUT_DIR)/$*.run && timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) \
