@@ -1,15 +1,12 @@
 mimsy aux_n, open-loop dc gain with the output at the sink cascode's gate level
 
 .include "$ROOT/cells/bias.sp"
+.include "$ROOT/benches/reference.inc"
 
 .csparam vgate = 1.0
 
 vvdd vdd 0 {vdd}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
 xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
 * x sits at the mirror drain reference plus the swept difference

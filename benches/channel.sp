@@ -3,25 +3,14 @@ mimsy channel, one full-scale biphasic pulse with the sequencer in the loop
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/levels/mimsy.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/electrode.inc"
 .include "$ROOT/benches/sequencer_drive.inc"
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
-
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
-
-* electrode, ammeter reads anodic current as positive
-vel out eltop 0
-rel eltop elmid 1k
-cel elmid ret 100n
-rleak elmid ret 1meg
-rret ret half 100
-vhalf half 0 {vdd / 2}
 
 .control
 set num_threads=1

@@ -3,6 +3,8 @@ mimsy channel, code 1 after reset and after a full-scale pulse, sequencer in the
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/levels/mimsy.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/electrode.inc"
 .include "$ROOT/benches/sequencer_drive.inc"
 
 * code 1 on the first idle cycle after reset, then 63, then 1; the first pulse settles for
@@ -18,20 +20,7 @@ mimsy channel, code 1 after reset and after a full-scale pulse, sequencer in the
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
-
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
-
-* electrode, ammeter reads anodic current as positive
-vel out eltop 0
-rel eltop elmid 1k
-cel elmid ret 100n
-rleak elmid ret 1meg
-rret ret half 100
-vhalf half 0 {vdd / 2}
 
 * the run ends 2 us after the last anodic phase
 .control

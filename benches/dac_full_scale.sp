@@ -2,23 +2,17 @@ mimsy dac, full-scale current at code 63 into the source input level
 
 .include "$ROOT/cells/bias.sp"
 .include "$ROOT/cells/level_shifter.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/drivers.inc"
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
-
 * code 63 through the standard-cell drivers and the level shifters
 vcode code 0 {vddl}
-xb0 d0 code vddl 0 sg13g2_buf_2
-xb1 d1 code vddl 0 sg13g2_buf_2
-xb2 d2 code vddl 0 sg13g2_buf_2
-xb3 d3 code vddl 0 sg13g2_buf_2
-xb4 d4 code vddl 0 sg13g2_buf_2
-xb5 d5 code vddl 0 sg13g2_buf_2
+vlow low 0 0
+xdrivers code code code code code code low low low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
++ vddl 0 drivers
 xls0 vdd vddl 0 d0 c0 c0b vnb vpb level_shifter
 xls1 vdd vddl 0 d1 c1 c1b vnb vpb level_shifter
 xls2 vdd vddl 0 d2 c2 c2b vnb vpb level_shifter

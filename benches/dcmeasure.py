@@ -78,6 +78,8 @@ def balance(anodic, cathodic):
 SHORTEST_STEP = 200e-9
 # sampled this long before the next step reaches the channel
 GUARD = 20e-9
+# largest change of a code's current over the last step of its hold
+SETTLED_LSB = 0.01
 PHASES = ("anodic", "cathodic")
 
 
@@ -87,17 +89,17 @@ def channel_state(table, row, threshold):
     return (enabled[0] if len(enabled) == 1 else None), code
 
 
-def staircase(table, threshold):
-    """Output current at the end of each code's step, for each phase, from a transient.
+def staircase(table, threshold, currents, changes):
+    """Output current at the end of each code's hold, for each phase, from a transient.
 
     The code and the phase are read from the channel's own inputs, so a step is credited to
-    the code that reached the channel.
+    the code that reached the channel. Fills currents and the change of each current over the
+    last step of its hold, both from phase to a list by code.
     """
     time, current = table["time"], table["i(vout)"]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("linearity: time does not rise")
 
-    currents = {phase: [None] * CODES for phase in PHASES}
     start, state = 0, channel_state(table, 0, threshold)
     for row in range(1, len(time) + 1):
         following = channel_state(table, row, threshold) if row < len(time) else None
@@ -112,13 +114,21 @@ def staircase(table, threshold):
                 raise MeasureError(f"linearity: {phase} code {code} held twice")
             at = end - GUARD if row < len(time) else end
             currents[phase][code] = interpolate(time, current, at)
+            last = max(index for index in range(start, row) if time[index] < at)
+            changes[phase][code] = abs(currents[phase][code] - current[last])
         start, state = row, following
 
+
+def complete(currents):
     for phase in PHASES:
         missing = [code for code, value in enumerate(currents[phase]) if value is None]
         if missing:
             raise MeasureError(f"linearity: {phase} codes {missing} never held")
-    return currents
+
+
+def unsettled(changes, lsb):
+    """Largest change of a code's current over the last step of its hold, in LSB, and its code."""
+    return max((change / lsb, code) for code, change in enumerate(changes) if change is not None)
 
 
 def supply_from_environment(name):
@@ -153,16 +163,28 @@ def measure(bench, folder):
 
     elif bench == "linearity":
         vddl = supply_from_environment("SIGNOFF_VDDL")
+        zero = read_table(folder / "linearity_zero.txt", list(PHASES))
+        if len(zero["anodic"]) != 1:
+            raise MeasureError(f"linearity: {len(zero['anodic'])} rows of code 0, expected 1")
+        currents = {phase: [zero[phase][0]] + [None] * FULL_SCALE for phase in PHASES}
         columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
-        currents = staircase(read_table(folder / "linearity.txt", columns), vddl / 2)
-        phases = {}
+        changes = {phase: [None] * CODES for phase in PHASES}
+        for phase in PHASES:
+            staircase(read_table(folder / f"linearity_{phase}.txt", columns), vddl / 2, currents, changes)
+        complete(currents)
+        phases, settle = {}, 0.0
         for phase, polarity in (("anodic", ANODIC), ("cathodic", CATHODIC)):
             dnl, inl, lsb = endpoint_linearity(currents[phase], polarity)
+            worst, code = unsettled(changes[phase], lsb)
+            if worst > SETTLED_LSB:
+                raise MeasureError(f"linearity: {phase} code {code} still moves {worst:.3g} LSB over its last step")
+            settle = max(settle, worst)
             phases[phase] = (dnl, inl)
             figures[f"dnl_{phase}_lsb"] = dnl
             figures[f"inl_{phase}_lsb"] = inl
             figures[f"lsb_{phase}_ua"] = lsb * 1e6
         figures["dnl_lsb"], figures["inl_lsb"] = worse(phases)
+        figures["settle_lsb"] = settle
 
     elif bench == "balance":
         table = read_table(folder / "balance.txt", ["anodic", "cathodic"])

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Writes benches/linearity.sp: a code staircase through both phases in one transient."""
+"""Writes benches/linearity.sp: in each phase, code 0 as an operating point and codes 63 to 1
+as a staircase in a transient of its own."""
 
 import sys
 
 US = 1e-6
 EDGE = 2e-9
+LONGEST_STEP = 20 * US
+PHASES = ("cathodic", "anodic")
 
 HEAD = """\
 mimsy channel, static linearity over 64 codes at vdd/2, both phases
@@ -13,63 +16,81 @@ mimsy channel, static linearity over 64 codes at vdd/2, both phases
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/levels/mimsy.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/drivers.inc"
+.include "$ROOT/benches/return.inc"
+
+.csparam vlogic = {vddl}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
-
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
+xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodic anodic shorting
++ vddl 0 drivers
 
 * output held at vdd/2, anodic current reads positive
 vout out 0 {vdd / 2}
-rret ret half 100
-vhalf half 0 {vdd / 2}
 
-* logic drivers
-xb0 d0 in0 vddl 0 sg13g2_buf_2
-xb1 d1 in1 vddl 0 sg13g2_buf_2
-xb2 d2 in2 vddl 0 sg13g2_buf_2
-xb3 d3 in3 vddl 0 sg13g2_buf_2
-xb4 d4 in4 vddl 0 sg13g2_buf_2
-xb5 d5 in5 vddl 0 sg13g2_buf_2
-xbcath cathodic incath vddl 0 sg13g2_buf_2
-xbanod anodic inanod vddl 0 sg13g2_buf_2
-xbshort shorting inshort vddl 0 sg13g2_buf_2
+* phase from the control block
+vincath incath 0 {vddl}
+vinanod inanod 0 0
 vinshort inshort 0 0
+
+* code 0 for the operating points, codes 63 down to 1 for the transients
 """
 
 TAIL = """
+* each hold ends on a step far longer than the slowest settling, so the staircase reads operating
+* points; the truncation-error check is off because it would resolve every logic edge in detail
+.option trtol=1e6
+
 .control
 set num_threads=1
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
-tran 20n {stop:.6g}u 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
+
+* code 0 in each phase is kept in the const plot, since every op opens a plot of its own
+let zero_cathodic = vector(1)
+let zero_anodic = vector(1)
+
+* a phase switch inside a transient at this step length can stop it, so each phase has its own
+op
+let zero_cathodic[0] = i(vout)
+destroy all
+tran 20n {stop:.9g}u 0 {longest:.6g}u
+wrdata linearity_cathodic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
+destroy all
+
+alter vincath dc = 0
+alter vinanod dc = $&vlogic
+op
+let zero_anodic[0] = i(vout)
+destroy all
+tran 20n {stop:.9g}u 0 {longest:.6g}u
+wrdata linearity_anodic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
+destroy all
+
+setplot new
+let code = vector(1)
+let anodic = const.zero_anodic
+let cathodic = const.zero_cathodic
+setscale code
+wrdata linearity_zero.txt anodic cathodic
 .endc
 .end
 """
 
 
-def dwell(code, phase):
-    """Hold time of a code, long enough to settle within 0.01 LSB after a one-code step."""
-    if phase == "anodic":
-        # rising from code 0 the lines start from off
-        return 16 * US if code == 1 else max(1 * US, 6 * US / code)
-    # the sink also waits for the turnaround's 40 pF gate line
-    return max(1 * US, 12 * US / code)
+def dwell(code):
+    """Hold time of a code, so that its last step is far past the slow lines' settling."""
+    return 40 * US + 320 * US / code
 
 
 def schedule():
-    steps = [("cathodic", 0, 3 * US), ("anodic", 0, 3 * US)]
-    steps += [("anodic", code, dwell(code, "anodic")) for code in range(1, 64)]
-    steps += [("cathodic", 63, 3 * US)]
-    steps += [("cathodic", code, dwell(code, "cathodic")) for code in range(62, 0, -1)]
-    return steps
+    """Codes 63 down to 1 with the hold of each, for the staircase of either phase."""
+    return [(code, dwell(code)) for code in range(63, 0, -1)]
 
 
 def waveform(levels, times):
@@ -78,24 +99,21 @@ def waveform(levels, times):
     for level, previous, time in zip(levels[1:], levels, times[1:]):
         if level != previous:
             points += [(time, previous), (time + EDGE, level)]
-    pairs = [f"{time / US:.6g}u {'{vddl}' if level else 0}" for time, level in points]
+    pairs = [f"{time / US:.9g}u {'{vddl}' if level else 0}" for time, level in points]
     return "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
 
 
 def deck():
     steps = schedule()
     times = [0.0]
-    for _, _, hold in steps:
+    for _, hold in steps:
         times.append(times[-1] + hold)
 
-    lines = [HEAD, "* code staircase, cathodic code 0, anodic 0 to 63, cathodic 63 down to 1"]
+    lines = [HEAD]
     for bit in range(6):
-        levels = [(code >> bit) & 1 for _, code, _ in steps]
-        lines.append(f"vin{bit} in{bit} 0 pwl({waveform(levels, times)})")
-    for phase, name in (("cathodic", "cath"), ("anodic", "anod")):
-        levels = [int(step_phase == phase) for step_phase, _, _ in steps]
-        lines.append(f"vin{name} in{name} 0 pwl({waveform(levels, times)})")
-    return "\n".join(lines) + "\n" + TAIL.format(stop=times[-1] / US)
+        levels = [(code >> bit) & 1 for code, _ in steps]
+        lines.append(f"vin{bit} in{bit} 0 dc 0 pwl({waveform(levels, times)})")
+    return "\n".join(lines) + "\n" + TAIL.format(stop=times[-1] / US, longest=LONGEST_STEP / US)
 
 
 if __name__ == "__main__":

@@ -80,12 +80,6 @@ aseq_out [seq_shorting_d seq_anodic_d seq_cathodic_d seq_d5_d seq_d4_d seq_d3_d 
 + input_load=1f t_rise=100p t_fall=100p
 
 * output drivers
-xseq_d0 d0 seq_d0 vddl 0 sg13g2_buf_2
-xseq_d1 d1 seq_d1 vddl 0 sg13g2_buf_2
-xseq_d2 d2 seq_d2 vddl 0 sg13g2_buf_2
-xseq_d3 d3 seq_d3 vddl 0 sg13g2_buf_2
-xseq_d4 d4 seq_d4 vddl 0 sg13g2_buf_2
-xseq_d5 d5 seq_d5 vddl 0 sg13g2_buf_2
-xseq_cathodic cathodic seq_cathodic vddl 0 sg13g2_buf_2
-xseq_anodic anodic seq_anodic vddl 0 sg13g2_buf_2
-xseq_shorting shorting seq_shorting vddl 0 sg13g2_buf_2
+.include "$ROOT/benches/drivers.inc"
+xseq_drivers seq_d0 seq_d1 seq_d2 seq_d3 seq_d4 seq_d5 seq_cathodic seq_anodic seq_shorting
++ d0 d1 d2 d3 d4 d5 cathodic anodic shorting vddl 0 drivers

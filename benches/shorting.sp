@@ -3,37 +3,21 @@ mimsy channel, shorting switch discharging a precharged electrode
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/levels/mimsy.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/drivers.inc"
+.include "$ROOT/benches/electrode.inc"
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
-
-* code 0 and both phases off, shorting asserted at 14 us
+* code 63 latched as between pulses, both phases off, shorting asserted at 14 us
+vcode code 0 {vddl}
 vlow low 0 0
 vshort shortin 0 pwl(0 0 14u 0 {14u + 1n} {vddl})
-xbd0 d0 low vddl 0 sg13g2_buf_2
-xbd1 d1 low vddl 0 sg13g2_buf_2
-xbd2 d2 low vddl 0 sg13g2_buf_2
-xbd3 d3 low vddl 0 sg13g2_buf_2
-xbd4 d4 low vddl 0 sg13g2_buf_2
-xbd5 d5 low vddl 0 sg13g2_buf_2
-xbcathodic cathodic low vddl 0 sg13g2_buf_2
-xbanodic anodic low vddl 0 sg13g2_buf_2
-xbshorting shorting shortin vddl 0 sg13g2_buf_2
+xdrivers code code code code code code low low shortin d0 d1 d2 d3 d4 d5 cathodic anodic shorting
++ vddl 0 drivers
 
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
-
-* electrode, ammeter reads anodic current as positive
-vel out eltop 0
-rel eltop elmid 1k
-cel elmid ret 100n
-rleak elmid ret 1meg
-rret ret half 100
-vhalf half 0 {vdd / 2}
 
 * 30 nC into the electrode from 1 us to 11 us, 0.3 V across 100 nF, because an .ic on the
 * capacitor is lost where the operating point falls back to a transient one (slow corner)

@@ -4,19 +4,19 @@ mimsy sink, output to input current ratio at full scale and out = vdd/2
 .include "$ROOT/cells/level_shifter.sp"
 .include "$ROOT/cells/sink_return.sp"
 .include "$ROOT/levels/sink.sp"
+.include "$ROOT/benches/reference.inc"
+.include "$ROOT/benches/drivers.inc"
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
-* reference, 1 Gohm across the source
-iref vdd irefa 5u
-riref vdd irefa 1g
-viref irefa iref 0
 xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
 * cathodic enable through the driver and the level shifter
 vincath incath 0 {vddl}
-xbcath cathodic incath vddl 0 sg13g2_buf_2
+vlow low 0 0
+xdrivers low low low low low low incath low low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
++ vddl 0 drivers
 xlscath vdd vddl 0 cathodic cath cathb vnb vpb level_shifter
 
 * full-scale input as the turnaround delivers it, 1 Gohm across the source

@@ -3,6 +3,7 @@ mimsy channel, bias start-up with vdd ramped from zero, full-scale sink current
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/levels/mimsy.sp"
+.include "$ROOT/benches/drivers.inc"
 
 .param ramp=10u
 .param vddl_delay=0
@@ -24,15 +25,8 @@ xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 
 * code 63 and cathodic from vddl, shorting off
 vlow low 0 0
-xb0 d0 vddl vddl 0 sg13g2_buf_2
-xb1 d1 vddl vddl 0 sg13g2_buf_2
-xb2 d2 vddl vddl 0 sg13g2_buf_2
-xb3 d3 vddl vddl 0 sg13g2_buf_2
-xb4 d4 vddl vddl 0 sg13g2_buf_2
-xb5 d5 vddl vddl 0 sg13g2_buf_2
-xbcath cathodic vddl vddl 0 sg13g2_buf_2
-xbanod anodic low vddl 0 sg13g2_buf_2
-xbshort shorting low vddl 0 sg13g2_buf_2
+xdrivers vddl vddl vddl vddl vddl vddl vddl low low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
++ vddl 0 drivers
 
 * out held at vdd/2 as vdd rises, anodic current reads positive
 vout out 0 pwl(0 0 {ramp} {vdd / 2})

@@ -21,22 +21,19 @@ def write(folder, name, header, rows):
     (Path(folder) / name).write_text("\n".join(lines) + "\n")
 
 
-def linearity_rows(anodic, cathodic, vddl=1.2, stuck=None):
-    """A staircase transient as the linearity bench writes it: cathodic code 0, anodic 0 to 63,
-    cathodic 63 down to 1, each step settling towards its current, with a carry glitch."""
-    steps = [("cathodic", 0), ("anodic", 0)] + [("anodic", code) for code in range(1, 64)]
-    steps += [("cathodic", code) for code in range(63, 0, -1)]
-    values = {"anodic": anodic, "cathodic": cathodic}
+def linearity_rows(phase, currents, vddl=1.2, stuck=None, last_share=1.0):
+    """A staircase transient as the linearity bench writes it for one phase: codes 63 down to 1,
+    each settling towards its current, with a carry glitch into code 31."""
     rows = []
-    time, previous = 0.0, 0.0
-    for phase, code in steps:
-        applied = code if stuck is None or stuck[0] != (phase, code) else code & ~(1 << stuck[1])
-        if code == 32 and phase == "anodic":
+    time, previous = 0.0, currents[63]
+    for code in range(63, 0, -1):
+        applied = code if stuck != code else code & ~1
+        if code == 31:
             # carry glitch: all ones for 50 ns
             rows.append(state_row(time, phase, 63, previous, vddl))
             time += 50e-9
-        target = values[phase][code]
-        for share in (0.0, 0.5, 0.9, 1.0, 1.0):
+        target = currents[code]
+        for share in (0.0, 0.5, 0.9, last_share, 1.0):
             rows.append(state_row(time, phase, applied, previous + share * (target - previous), vddl))
             time += 0.5e-6
         previous = target
@@ -47,6 +44,13 @@ def state_row(time, phase, code, current, vddl):
     bits = [vddl * ((code >> bit) & 1) for bit in range(6)]
     enables = [vddl * (phase == "cathodic"), vddl * (phase == "anodic")]
     return [time] + bits + enables + [current]
+
+
+def write_linearity(folder, anodic, cathodic, **options):
+    """The three files of a linearity run; options apply to the anodic staircase."""
+    write(folder, "linearity_zero.txt", ["code", "anodic", "cathodic"], [[0, anodic[0], cathodic[0]]])
+    write(folder, "linearity_anodic.txt", LINEARITY_HEADER, linearity_rows("anodic", anodic, **options))
+    write(folder, "linearity_cathodic.txt", LINEARITY_HEADER, linearity_rows("cathodic", cathodic))
 
 
 LINEARITY_HEADER = ["time"] + [f"v(d{bit})" for bit in range(6)] + ["v(cathodic)", "v(anodic)", "i(vout)"]
@@ -171,7 +175,7 @@ class Files(unittest.TestCase):
     def test_linearity_file_worse_phase(self):
         anodic = ideal_codes()
         cathodic = [-(code * LSB + (0.3 * LSB if code == 10 else 0.0)) for code in range(64)]
-        write(self.path, "linearity.txt", LINEARITY_HEADER, linearity_rows(anodic, cathodic))
+        write_linearity(self.path, anodic, cathodic)
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["dnl_lsb"], 0.3, places=5)
@@ -180,42 +184,82 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["lsb_cathodic_ua"], 10.0, places=5)
 
         # the same error on the other phase
-        write(self.path, "linearity.txt", LINEARITY_HEADER,
-              linearity_rows([-value for value in cathodic], [-value for value in anodic]))
+        write_linearity(self.path, [-value for value in cathodic], [-value for value in anodic])
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["dnl_lsb"], 0.3, places=5)
         self.assertAlmostEqual(figures["dnl_anodic_lsb"], 0.3, places=5)
         self.assertAlmostEqual(figures["dnl_cathodic_lsb"], 0.0, places=5)
 
+    def test_code_zero_counts(self):
+        # code 0 half an LSB high moves every endpoint figure
+        anodic = ideal_codes()
+        anodic[0] += 0.5 * LSB
+        write_linearity(self.path, anodic, [-value for value in ideal_codes()])
+        status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["dnl_anodic_lsb"], 1 - 0.5 * 63 / 62.5, places=5)
+        self.assertAlmostEqual(figures["inl_anodic_lsb"], 1 - 0.5 * 63 / 62.5, places=5)
+        self.assertAlmostEqual(figures["dnl_cathodic_lsb"], 0.0, places=5)
+
     def test_swapped_phases_fail(self):
         anodic = ideal_codes()
-        write(self.path, "linearity.txt", LINEARITY_HEADER,
-              linearity_rows([-value for value in anodic], anodic))
+        write_linearity(self.path, [-value for value in anodic], anodic)
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
 
     def test_linearity_missing_code_fails(self):
         anodic = ideal_codes()
-        rows = linearity_rows(anodic, [-value for value in anodic])
-        write(self.path, "linearity.txt", LINEARITY_HEADER, rows[:-5])
+        write_linearity(self.path, anodic, [-value for value in anodic])
+        rows = linearity_rows("anodic", anodic)
+        write(self.path, "linearity_anodic.txt", LINEARITY_HEADER, rows[:-5])
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_missing_code_zero_fails(self):
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, [-value for value in anodic])
+        (Path(self.path) / "linearity_zero.txt").unlink()
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+        write(self.path, "linearity_zero.txt", ["code", "anodic"], [[0, anodic[0]]])
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_missing_phase_file_fails(self):
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, [-value for value in anodic])
+        (Path(self.path) / "linearity_cathodic.txt").unlink()
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_code_zero_in_staircase_fails(self):
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, [-value for value in anodic])
+        rows = linearity_rows("anodic", anodic)
+        rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
+        rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
+        write(self.path, "linearity_anodic.txt", LINEARITY_HEADER, rows)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_linearity_stuck_bit_fails(self):
         anodic = ideal_codes()
-        rows = linearity_rows(anodic, [-value for value in anodic], stuck=(("anodic", 5), 0))
-        write(self.path, "linearity.txt", LINEARITY_HEADER, rows)
+        write_linearity(self.path, anodic, [-value for value in anodic], stuck=5)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_linearity_samples_settled_value(self):
         anodic = ideal_codes()
-        write(self.path, "linearity.txt", LINEARITY_HEADER,
-              linearity_rows(anodic, [-value for value in anodic]))
+        write_linearity(self.path, anodic, [-value for value in anodic])
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertLess(figures["dnl_lsb"], 1e-6)
         self.assertLess(figures["inl_lsb"], 1e-6)
+        self.assertLess(figures["settle_lsb"], 1e-6)
+
+    def test_unsettled_code_fails(self):
+        # each anodic code still 2 % of a step short one point before its end
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, [-value for value in anodic], last_share=0.98)
+        status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
 
     def test_sink_file(self):
         vdd = 3.6

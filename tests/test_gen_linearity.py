@@ -1,3 +1,4 @@
+import re
 import unittest
 
 from benches import gen_linearity
@@ -8,16 +9,23 @@ class GeneratedLinearityTest(unittest.TestCase):
         with open("benches/linearity.sp") as handle:
             self.assertEqual(handle.read(), gen_linearity.deck())
 
-    def test_every_code_once_in_each_phase(self):
-        steps = gen_linearity.schedule()
-        for phase in ("anodic", "cathodic"):
-            codes = sorted(code for step_phase, code, _ in steps if step_phase == phase)
-            self.assertEqual(codes, list(range(64)))
+    def test_staircase_holds_every_code_but_zero_once(self):
+        codes = [code for code, _ in gen_linearity.schedule()]
+        self.assertEqual(sorted(codes), list(range(1, 64)))
+        self.assertEqual(codes[0], 63)
+
+    def test_operating_points_at_code_zero(self):
+        deck = gen_linearity.deck()
+        first = gen_linearity.schedule()[0][0]
+        for bit in range(6):
+            level = r"\{vddl\}" if (first >> bit) & 1 else "0"
+            self.assertRegex(deck, rf"(?m)^vin{bit} in{bit} 0 dc 0 pwl\(0u {level} ")
+        self.assertEqual(len(re.findall(r"(?m)^op$", deck)), 2)
+        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 2)
 
     def test_low_codes_wait_longer(self):
-        for phase in ("anodic", "cathodic"):
-            self.assertGreater(gen_linearity.dwell(1, phase), gen_linearity.dwell(32, phase))
-            self.assertGreaterEqual(gen_linearity.dwell(63, phase), 1e-6)
+        self.assertGreater(gen_linearity.dwell(1), 4 * gen_linearity.dwell(32))
+        self.assertGreater(gen_linearity.dwell(63), 2 * gen_linearity.LONGEST_STEP)
 
     def test_title_comes_first(self):
         self.assertTrue(gen_linearity.deck().startswith("mimsy channel"))

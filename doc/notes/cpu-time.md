@@ -10,6 +10,8 @@ while other runs shared it.
 | linearity, DC sweep (replaced) | tt, nominal | 682 |
 | linearity, code staircase | tt, nominal, outside signoff from a copy of its run folder | 204 |
 | linearity, code staircase | `signoff sim signoff/mimsy.toml linearity --corner tt`, mismatch samples 1 to 3, three at once | about 200 each |
+| linearity, code staircase, drawn cells (commit 45511f4) | tt, slow, fast, nominal | 245, 260, 269 |
+| linearity, operating points and a staircase in each phase, drawn cells (commit 89d17ea) | `signoff sim signoff/mimsy.toml linearity --corner C -j 6`, 30 samples at tt, slow, fast | 65, 70, 65 |
 | channel_code1 | tt, slow, fast | 344, 404, 393 |
 | stability | tt | 215 |
 | shorting | tt, slow, fast | 21 to 33 |
@@ -20,13 +22,15 @@ The linearity bench was first a DC sweep of 128 operating points. Every code ste
 level-shifter latch, which Newton can't follow from the previous point, so nearly every
 point fell back to gmin stepping (dc-benches.md). The code staircase in a transient costs
 about a third of that, and most of its time goes to the logic edges of the 127 code steps
-and two phase changes.
+and two phase changes. Its replacement reads operating points at the end of each hold with the
+truncation-error check off, which cuts the cost of an edge from about 150 time points to 23
+(linearity-staircase.md).
 
 ## CI estimate
 
 | Rows | Runs | CPU min |
 |---|---|---|
-| dnl, inl, dnl_stretch (linearity, 30 samples at 3 corners) | 90 | 300 |
+| dnl, inl, dnl_stretch (linearity, 30 samples at 3 corners) | 90 | 300, now about 100 (linearity-staircase.md) |
 | balance (30 samples at 3 corners) | 90 | 17 |
 | charge_typ, charge (channel, 3 corners) | 3 | 6 |
 | charge_code1 (channel_code1, 3 corners) | 3 | 19 |

@@ -3,7 +3,9 @@
 The four static benches drive the whole channel (levels/mimsy.sp) from bench sources at its
 ports. Code bits and enables reach the channel through sg13g2_buf_2 cells on vddl, the output
 is held by a voltage source (vout) whose current is the output current, and ret goes to vdd/2
-through 100 ohm with shorting deasserted. The electrode is left out, because its 1 Mohm leak
+through 100 ohm with shorting deasserted. The reference, the drivers and the return are the
+files benches/reference.inc, drivers.inc and return.inc, which every deck includes (the
+electrode decks include electrode.inc, which holds the return as well). The electrode is left out, because its 1 Mohm leak
 would add up to about 1.2 uA to the measured current at the sweep ends. The ammeter reads
 anodic current as positive and cathodic current as negative.
 
@@ -11,13 +13,14 @@ anodic current as positive and cathodic current as negative.
 |---|---|---|---|
 | sink_compliance | dc vout 0.5 to vdd - 0.5, 40 steps | compliance.txt | voltage, current, body_outs, body_outc |
 | source_compliance | the same, anodic | compliance.txt | voltage, current |
-| linearity | transient code staircase through both phases | linearity.txt | time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
+| linearity | op at code 0 and a transient staircase from code 63 to 1, in each phase | linearity_zero.txt, linearity_cathodic.txt, linearity_anodic.txt | code, anodic, cathodic; time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
 | balance | op in each phase at code 63 | balance.txt | anodic, cathodic |
 
-benches/dcmeasure.py reads the file in the run folder and prints the figures. It fails on a
+benches/dcmeasure.py reads the files in the run folder and prints the figures. It fails on a
 missing file or column, a garbled or non-finite row, a sweep that does not cover 0.5 V to
-vdd - 0.5 V, a code that is never held or held twice in a phase, and a current of the wrong
-sign for its phase.
+vdd - 0.5 V, a code that is never held or held twice in a phase, a code whose current still
+moves by more than 0.01 LSB over the last step of its hold, and a current of the wrong sign
+for its phase.
 
 ## Body current of the output cascodes
 
@@ -53,33 +56,30 @@ The latches then flip as they do in the chip, in a few nanoseconds of simulated 
 
 ## Linearity as a code staircase
 
-benches/gen_linearity.py writes benches/linearity.sp. The run starts at code 0 with the
-cathodic phase enabled, switches to the anodic phase, steps the code up to 63, switches back
-to the cathodic phase and steps the code down to 1. Each code is held long enough to settle
-within about 0.01 LSB after a one-code step: 16 us for the first anodic code, which starts
-from lines that are off, and otherwise 6 us (anodic) or 12 us (cathodic) divided by the code,
-at least 1 us. The script reads the code and the phase from the channel's own inputs
-(v(d0) to v(d5) and the enables), ignores holds shorter than 200 ns (carry glitches), and
-takes the output current 20 ns before each change.
-
-In one run outside signoff, from a copy of signoff's tt run folder, the staircase agreed with
-the DC sweep within 0.04 uA (0.004 LSB) in the anodic phase
-and within 0.28 uA (0.03 LSB) in the cathodic phase, where the sink keeps a small slow tail
-after each step. The endpoint DNL read 0.0020 (anodic) and 0.0063 LSB (cathodic), against
-0.0019 LSB in both phases from the DC sweep. Logic edges of 20 ns or 100 ns at the buffer inputs stopped the run with
-"timestep too small" at node irefa, with abstol of 1e-11, 1e-10 or 1e-9 alike, so the
-edges are 2 ns.
+The first transient bench stepped the code through both phases in one run with 1 to 16 us
+holds. It cost 86 to 100 CPU s a sample with the schematic cells and about 250 s with the
+drawn ones, and with the longer mirror devices it no longer settled. It was replaced by
+operating points at code 0 and a staircase in each phase, described in
+linearity-staircase.md.
 
 ## A linearity sample that stopped
 
 In the `.ci/run` on commit 945d4b1, 89 of the 90 linearity runs completed. Sample 25 at the
 fast corner stopped with "timestep too small" at 81.7 us, trouble with node vout#branch, in
-the anodic staircase. Rerun alone, the unchanged deck stops at the same point, so the failure
-is reproducible. With abstol raised to 1e-10 the sample stopped earlier, at 12.7 us with
-trouble at node irefa, and with a 1 pF capacitor across the reference source it stopped at
-22 us. The cause was not isolated, and the dnl and inl rows stay open in signoff/pending
-until every sample runs. The other runs give at most 0.130 LSB of DNL and
-0.243 LSB of INL.
+the anodic staircase. The run was repeated from signoff's deck of commit 945d4b1 with the
+sample's mismatch (`.option seed=25` and the kit's mismatch sections). It stops 0.6 ns into
+the 2 ns input edge of the step from code 57 to 58, as the drivers of bits 0 and 1 begin to
+switch, on the third time step after the edge's corner. The stop did not move with itl4 at 10
+or 1000, with the time axis stretched by 1e-5, or with the KLU solver, which names node irefa
+in place of vout#branch.
+
+The cause is a Newton solve that ends in nan: ngspice then retries the step from that iterate,
+because it does not restore the last accepted solution and the PSP devices (OSDI) evaluate at
+the previous iterate, so every retry fails (linearity-staircase.md, "Stopped samples"). With
+first-order integration (`.option maxord=1`) the same deck runs past that edge (tried up to
+100 us). The bench of linearity-staircase.md runs that sample on commit 945d4b1 (24 CPU s,
+DNL 0.111 LSB, INL 0.126 LSB) and on commit 89d17ea, but stops of the same kind remain in
+other samples there.
 
 ## ngspice control-block results
 

@@ -2,7 +2,12 @@
 
 The stability bench (benches/stability.sp) builds the channel level from the leaf cells and
 breaks each regulated-cascode loop between the auxiliary amplifier's output and the core's
-gate port. Every break holds three bench elements, all zero at DC, so every loop stays
+gate port. benches/gen_stability.py writes that level from levels/mimsy.sp, sink.sp and
+source.sp: the sink and source instances are expanded with their own nets prefixed snk_ and
+src_, vss becomes ground, and each amplifier output net is split into drv_LOOP at the
+amplifier's out port and gate_LOOP at the core. tests/test_gen_stability.py fails while the
+committed deck differs from the script's output, so a change in levels/ reaches this bench
+by running `python3 benches/gen_stability.py`. Every break holds three bench elements, all zero at DC, so every loop stays
 closed at the operating point:
 
 | Element | Nodes | Role |
@@ -60,3 +65,12 @@ copy of the cells outside the project), the sink input loop at code 1, tt, gave 
 In the control block, `wrdata op-$level-x.txt` writes a file named `op-`, because the
 substitution stops the word there. Variables in file and device names are written in
 braces, as in `{$case}_v.txt` and `@vinj_{$loop}[acmag]`.
+
+## Generated deck against the copy it replaced
+
+On the tree of commit 45511f4, with the drawn cells, the generated deck and the hand-written
+copy gave the same figures at tt: pm_min_deg 55.96 deg (sink input loop, code 1, out at
+vdd/2), and equal margins, drain levels and crossovers in the cases that the copy's log shows
+(its list of figures is cut short). Each run was
+`signoff sim signoff/mimsy.toml stability --corner tt` and took 239 (copy) and 267
+(generated) CPU s while other runs shared the machine.
