@@ -29,7 +29,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(cathodic) v(anodic) v(shorting) i(vel) v(out)
-tran 20n 608u 0 20n
+* steps of up to 100 ns between edges; 20 ns moved no phase charge by more than 0.001 %
+tran 20n 608u 0 100n
 wrdata channel_code1.txt v(cathodic) v(anodic) v(shorting) i(vel) v(out)
 .endc
 .end

@@ -37,10 +37,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* the fingers of XMouts and XMoutc in the extracted sink_core, which numbers its devices
-* afresh; a new layout renumbers them, and a --schematic run needs xmouts and xmoutc instead
-set outs = ( x2 x16 x20 x21 x34 x42 x49 x54 x55 x60 x68 x87 x90 x93 x97 x98 x122 x126 x129 x132 x134 x153 x156 x159 x161 x162 x163 x191 x192 x193 x196 x201 x223 x229 x237 x238 x248 x252 x261 x267 )
-set outc = ( x26 x27 x28 x31 x32 x61 x62 x69 x71 x72 x74 x86 x101 x102 x103 x104 x105 x116 x117 x136 x142 x146 x154 x173 x178 x183 x184 x186 x187 x189 x215 x217 x220 x224 x225 x244 x249 x253 x254 x268 )
+* XMouts and XMoutc in the extracted sink_core, whose fingers layout/merge.py joins; Magic
+* numbers the devices afresh, so a new layout renumbers them, and a --schematic run needs
+* xmouts and xmoutc instead
+set outs = ( x2 )
+set outc = ( x26 )
 set device = ".nsg13_hv_nmos[ibe]"
 save v(out) i(vout)
 foreach finger $outs $outc
@@ -60,21 +61,21 @@ foreach finger $outc
   let body_outc = body_outc - @n.xdut.xsink.xcore.$finger$device
 end
 
-* a renumbered layout must not probe other devices: every finger must have its cascode's
-* width and length, or the run stops
+* a renumbered layout must not probe other devices: the probed devices must have their
+* cascode's total width and length, or the run stops
 let outs_w = 0
 let outs_l = 0
 foreach finger $outs
   let outs_w = outs_w + @n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[w]
-  let outs_l = outs_l + @n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[l]
+  let outs_l = outs_l + abs(@n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[l] - 0.5e-6)
 end
 let outc_w = 0
 let outc_l = 0
 foreach finger $outc
   let outc_w = outc_w + @n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[w]
-  let outc_l = outc_l + @n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[l]
+  let outc_l = outc_l + abs(@n.xdut.xsink.xcore.{$finger}.nsg13_hv_nmos[l] - 0.6e-6)
 end
-let probe_error = abs(outs_w / 1000e-6 - 1) + abs(outs_l / 20e-6 - 1) + abs(outc_w / 600e-6 - 1) + abs(outc_l / 24e-6 - 1)
+let probe_error = abs(outs_w / 1000e-6 - 1) + abs(outc_w / 600e-6 - 1) + (outs_l + outc_l) / 1e-6
 if probe_error > 1e-3
   echo body-current probes do not match XMouts and XMoutc
   quit 1

@@ -3,7 +3,7 @@ LAYOUT_CELLS := dac sink_core aux_n
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) build/extracted/sink_core_merged.spice
 
 # every bench simulates the extracted cells, and signoff extracts them from these files
 test typ corners mc: layout
@@ -18,3 +18,8 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 		|| { cat magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/$*.run/$*.gds || { cat $(LAYOUT_DIR)/$*.run/magic.log; exit 1; }
 	mv $(LAYOUT_DIR)/$*.run/$*.gds $@
+
+# the channel benches simulate the sink core with its fingers joined
+build/extracted/sink_core_merged.spice: $(LAYOUT_DIR)/sink_core.gds layout/merge.py cells/sink_core.sp
+	signoff extract signoff/mimsy_core.toml sink_core
+	python3 layout/merge.py build/extracted/sink_core.spice $@
