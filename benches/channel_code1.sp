@@ -17,8 +17,10 @@ mimsy channel, code 1 after reset and after a full-scale pulse, sequencer in the
 .param seq_start3=463.3u
 .param seq_amplitude3=1
 
-vvdd vdd 0 {vdd}
-vvddl vddl 0 {vddl}
+* the run starts from zero supplies, whose operating point converges on its own, and powers
+* up in 1 us, before the reset is released at 3.2 us
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
 
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 

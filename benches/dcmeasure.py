@@ -100,8 +100,13 @@ def staircase(table, threshold, currents, changes):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("linearity: time does not rise")
 
-    start, state = 0, channel_state(table, 0, threshold)
-    for row in range(1, len(time) + 1):
+    # the run starts from zero supplies; the rows before one phase first reaches the channel
+    # are the power-up, which is no step
+    first = next((row for row in range(len(time)) if channel_state(table, row, threshold)[0]), None)
+    if first is None:
+        raise MeasureError("linearity: no phase ever enabled")
+    start, state = first, channel_state(table, first, threshold)
+    for row in range(first + 1, len(time) + 1):
         following = channel_state(table, row, threshold) if row < len(time) else None
         if following == state:
             continue
@@ -163,14 +168,12 @@ def measure(bench, folder):
 
     elif bench == "linearity":
         vddl = supply_from_environment("SIGNOFF_VDDL")
-        zero = read_table(folder / "linearity_zero.txt", list(PHASES))
-        if len(zero["anodic"]) != 1:
-            raise MeasureError(f"linearity: {len(zero['anodic'])} rows of code 0, expected 1")
-        currents = {phase: [zero[phase][0]] + [None] * FULL_SCALE for phase in PHASES}
+        currents = {phase: [None] * CODES for phase in PHASES}
         columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
         changes = {phase: [None] * CODES for phase in PHASES}
         for phase in PHASES:
-            staircase(read_table(folder / f"linearity_{phase}.txt", columns), vddl / 2, currents, changes)
+            for run in (f"linearity_{phase}_zero.txt", f"linearity_{phase}.txt"):
+                staircase(read_table(folder / run, columns), vddl / 2, currents, changes)
         complete(currents)
         phases, settle = {}, 0.0
         for phase, polarity in (("anodic", ANODIC), ("cathodic", CATHODIC)):

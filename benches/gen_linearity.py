@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes benches/linearity.sp: in each phase, code 0 as an operating point and codes 63 to 1
-as a staircase in a transient of its own."""
+"""Writes benches/linearity.sp: in each phase, a transient from power-up at code 0 and a
+transient from power-up at code 63 that steps the code down to 1."""
 
 import sys
 
@@ -20,24 +20,31 @@ mimsy channel, static linearity over 64 codes at vdd/2, both phases
 .include "$ROOT/benches/drivers.inc"
 .include "$ROOT/benches/return.inc"
 
-.csparam vlogic = {vddl}
+* every transient starts from zero supplies, whose operating point converges on its own, and
+* powers up in 1 us; the latches take their state from the logic inputs as vddl rises
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
 
-vvdd vdd 0 {vdd}
-vvddl vddl 0 {vddl}
+* corners every 20 ns through the first 3 us hold the time step there: the bias starts about
+* 1 us after the supplies, and steps of a microsecond across that stop the run, with or
+* without the truncation-error check (every 50 ns still stopped one run at slow)
+vpace pace 0 pwl({pace})
+rpace pace 0 1k
 
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodic anodic shorting
 + vddl 0 drivers
 
 * output held at vdd/2, anodic current reads positive
-vout out 0 {vdd / 2}
+vout out outset 0
+eout outset 0 vdd 0 0.5
 
-* phase from the control block
-vincath incath 0 {vddl}
-vinanod inanod 0 0
+* phase from the control block, switched by the gains
+eincath incath 0 vddl 0 1
+einanod inanod 0 vddl 0 0
 vinshort inshort 0 0
 
-* code 0 for the operating points, codes 63 down to 1 for the transients
+* code inputs: the staircase of codes 63 down to 1 at gain 1, code 0 at gain 0
 """
 
 TAIL = """
@@ -51,36 +58,22 @@ set wr_singlescale
 set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
 
-* code 0 in each phase is kept in the const plot, since every op opens a plot of its own
-let zero_cathodic = vector(1)
-let zero_anodic = vector(1)
-
-* a phase switch inside a transient at this step length can stop it, so each phase has its own
-op
-let zero_cathodic[0] = i(vout)
-destroy all
-tran 20n {stop:.9g}u 0 {longest:.6g}u
-wrdata linearity_cathodic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
-destroy all
-
-alter vincath dc = 0
-alter vinanod dc = $&vlogic
-op
-let zero_anodic[0] = i(vout)
-destroy all
-tran 20n {stop:.9g}u 0 {longest:.6g}u
-wrdata linearity_anodic.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
-destroy all
-
-setplot new
-let code = vector(1)
-let anodic = const.zero_anodic
-let cathodic = const.zero_cathodic
-setscale code
-wrdata linearity_zero.txt anodic cathodic
-.endc
+* a phase switch inside a transient at this step length can stop it, and so can waking the
+* lines from code 0, so each phase has a transient at code 0 and one down from code 63
+{runs}.endc
 .end
 """
+
+RUN = """
+{gains}
+tran 20n {stop:.9g}u 0 {longest:.6g}u
+wrdata linearity_{name}.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
+destroy all
+"""
+
+
+# time from zero supplies until code 0 is read, and added to the first hold of the staircase
+POWER_UP = 40 * US
 
 
 def dwell(code):
@@ -107,13 +100,24 @@ def deck():
     steps = schedule()
     times = [0.0]
     for _, hold in steps:
-        times.append(times[-1] + hold)
+        times.append(times[-1] + hold + (POWER_UP if not times[1:] else 0.0))
 
-    lines = [HEAD]
+    corners = [f"{step * 20}n 0" for step in range(151)]
+    pace = "\n+ ".join(" ".join(corners[start:start + 12]) for start in range(0, len(corners), 12))
+    lines = [HEAD.replace("{pace}", pace)]
     for bit in range(6):
         levels = [(code >> bit) & 1 for code, _ in steps]
-        lines.append(f"vin{bit} in{bit} 0 dc 0 pwl({waveform(levels, times)})")
-    return "\n".join(lines) + "\n" + TAIL.format(stop=times[-1] / US, longest=LONGEST_STEP / US)
+        lines.append(f"vin{bit} stair{bit} 0 pwl({waveform(levels, times)})")
+        lines.append(f"ein{bit} in{bit} 0 stair{bit} 0 1")
+    runs = []
+    for phase in PHASES:
+        enables = f"alter eincath gain={int(phase == 'cathodic')}\nalter einanod gain={int(phase == 'anodic')}\n"
+        for code in ("staircase", "zero"):
+            gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
+            stop = times[-1] if code == "staircase" else POWER_UP
+            name = phase if code == "staircase" else f"{phase}_zero"
+            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
+    return "\n".join(lines) + "\n" + TAIL.format(runs="".join(runs))
 
 
 if __name__ == "__main__":

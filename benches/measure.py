@@ -148,7 +148,7 @@ def channel(table, code):
         "anodic_charge_nc": anodic_charge * 1e9,
         "cathodic_width_us": (cathodic[1] - cathodic[0]) * 1e6,
         "anodic_width_us": (anodic[1] - anodic[0]) * 1e6,
-        "iref_ua": average(time, table["i(viref)"], time[0], time[-1]) * 1e6,
+        "iref_ua": average(time, table["i(viref)"], cathodic[0], anodic[1]) * 1e6,
     }
 
 

@@ -1,3 +1,3 @@
-* return held at vdd/2 through 100 ohm
+* return held at vdd/2 through 100 ohm, following vdd as it ramps
 rret ret half 100
-vhalf half 0 {vdd / 2}
+ehalf half 0 vdd 0 0.5

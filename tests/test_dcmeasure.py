@@ -21,11 +21,30 @@ def write(folder, name, header, rows):
     (Path(folder) / name).write_text("\n".join(lines) + "\n")
 
 
-def linearity_rows(phase, currents, vddl=1.2, stuck=None, last_share=1.0):
-    """A staircase transient as the linearity bench writes it for one phase: codes 63 down to 1,
-    each settling towards its current, with a carry glitch into code 31."""
+def power_up_rows(phase, code, vddl):
+    """The first microsecond of a run, with supplies, enables and bits rising from zero."""
     rows = []
-    time, previous = 0.0, currents[63]
+    for share in (0.0, 0.2, 0.4):
+        bits = [share * vddl * ((code >> bit) & 1) for bit in range(6)]
+        enables = [share * vddl * (phase == "cathodic"), share * vddl * (phase == "anodic")]
+        rows.append([share * 1.5e-6] + bits + enables + [0.0])
+    return rows
+
+
+def zero_rows(phase, current, vddl=1.2):
+    """A power-up at code 0 as the linearity bench writes it, settling towards its current."""
+    rows = power_up_rows(phase, 0, vddl)
+    for step, share in enumerate((0.5, 0.9, 1.0, 1.0)):
+        rows.append(state_row(1e-6 + step * 10e-6, phase, 0, share * current, vddl))
+    return rows
+
+
+def linearity_rows(phase, currents, vddl=1.2, stuck=None, last_share=1.0):
+    """A staircase transient as the linearity bench writes it for one phase: a power-up at code
+    63, then codes 63 down to 1, each settling towards its current, with a carry glitch into
+    code 31."""
+    rows = power_up_rows(phase, 63, vddl)
+    time, previous = 1e-6, currents[63]
     for code in range(63, 0, -1):
         applied = code if stuck != code else code & ~1
         if code == 31:
@@ -47,8 +66,9 @@ def state_row(time, phase, code, current, vddl):
 
 
 def write_linearity(folder, anodic, cathodic, **options):
-    """The three files of a linearity run; options apply to the anodic staircase."""
-    write(folder, "linearity_zero.txt", ["code", "anodic", "cathodic"], [[0, anodic[0], cathodic[0]]])
+    """The four files of a linearity run; options apply to the anodic staircase."""
+    write(folder, "linearity_anodic_zero.txt", LINEARITY_HEADER, zero_rows("anodic", anodic[0]))
+    write(folder, "linearity_cathodic_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", cathodic[0]))
     write(folder, "linearity_anodic.txt", LINEARITY_HEADER, linearity_rows("anodic", anodic, **options))
     write(folder, "linearity_cathodic.txt", LINEARITY_HEADER, linearity_rows("cathodic", cathodic))
 
@@ -219,9 +239,16 @@ class Files(unittest.TestCase):
     def test_missing_code_zero_fails(self):
         anodic = ideal_codes()
         write_linearity(self.path, anodic, [-value for value in anodic])
-        (Path(self.path) / "linearity_zero.txt").unlink()
+        (Path(self.path) / "linearity_anodic_zero.txt").unlink()
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
-        write(self.path, "linearity_zero.txt", ["code", "anodic"], [[0, anodic[0]]])
+        # a code 0 run whose phase never reaches the channel
+        write(self.path, "linearity_anodic_zero.txt", LINEARITY_HEADER, power_up_rows("anodic", 0, 1.2))
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_code_zero_in_the_wrong_phase_fails(self):
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, [-value for value in anodic])
+        write(self.path, "linearity_anodic_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", -anodic[0]))
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_phase_file_fails(self):

@@ -14,14 +14,21 @@ class GeneratedLinearityTest(unittest.TestCase):
         self.assertEqual(sorted(codes), list(range(1, 64)))
         self.assertEqual(codes[0], 63)
 
-    def test_operating_points_at_code_zero(self):
+    def test_code_zero_and_staircase_from_power_up(self):
         deck = gen_linearity.deck()
         first = gen_linearity.schedule()[0][0]
         for bit in range(6):
             level = r"\{vddl\}" if (first >> bit) & 1 else "0"
-            self.assertRegex(deck, rf"(?m)^vin{bit} in{bit} 0 dc 0 pwl\(0u {level} ")
-        self.assertEqual(len(re.findall(r"(?m)^op$", deck)), 2)
-        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 2)
+            self.assertRegex(deck, rf"(?m)^vin{bit} stair{bit} 0 pwl\(0u {level} ")
+            # gain 1 for each staircase, 0 for each run at code 0
+            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=1$", deck)), 2)
+            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=0$", deck)), 2)
+        self.assertRegex(deck, r"(?m)^vvdd vdd 0 pwl\(0 0 ")
+        self.assertRegex(deck, r"(?m)^vvddl vddl 0 pwl\(0 0 ")
+        self.assertNotRegex(deck, r"(?m)^op$")
+        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 4)
+        for name in ("cathodic", "cathodic_zero", "anodic", "anodic_zero"):
+            self.assertRegex(deck, rf"(?m)^wrdata linearity_{name}\.txt ")
 
     def test_low_codes_wait_longer(self):
         self.assertGreater(gen_linearity.dwell(1), 4 * gen_linearity.dwell(32))
