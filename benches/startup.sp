@@ -12,8 +12,11 @@ mimsy channel, bias start-up with vdd ramped from zero, full-scale sink current
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {vddl_delay} 0 {vddl_delay + ramp} {vddl})
 
-* reference through a bench pmos mirror from vdd, fed once vdd passes about 1 V
-ibias refsource 0 pwl(0 0 {0.3 * ramp} 0 {ramp} 5u)
+* reference through a bench pmos mirror from vdd, fed once vdd passes about 1 V; the feed's
+* current falls to zero as its node nears ground, so that no Newton iterate can pull the node
+* far below it while the mirror is still off (a plain current source stopped the run at tt)
+bbias refsource 0 i = 5u * min(max((time - 0.3 * ramp) / (0.7 * ramp), 0), 1)
++ * tanh(max(v(refsource), 0) / 0.1)
 rrefsource refin refsource 10k
 xrefin refin refin vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 crefin refin vdd 1p

@@ -34,9 +34,16 @@ current more than 10 % away from 630 uA, gets the whole rest of the record, so t
 
 | Corner | settle_us | Final current | Run |
 |---|---|---|---|
-| tt | 1.25 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit 2047c2c |
-| slow | 1.20 us | 632.5 uA | the same, `--corner slow` |
-| fast | 1.39 us | 634.7 uA | the same, `--corner fast` |
+| tt | 1.28 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit STARTUP_COMMIT |
+| slow | 1.14 us | 632.5 uA | the same, `--corner slow` |
+| fast | 1.35 us | 634.7 uA | the same, `--corner fast` |
+
+On commit 2047c2c, with the per-finger sink core and the bench mirror fed by a plain current
+source, the figures were 1.25, 1.20 and 1.39 us. With the sink core's fingers joined (commit
+a00f842) that deck stopped at tt, 7.6 us into the ramp, with "timestep too small" at the
+feed's node: a Newton iterate pulled the node far below ground while the mirror was still
+off. The feed's current now falls to zero as its node nears ground (a tanh of its voltage),
+which changes nothing once the mirror conducts.
 
 The final current is 0.5 % above the 630 uA of the other benches, because the bench mirror
 gives a little more than 5 uA with its output at iref's level.

@@ -37,8 +37,32 @@ copied from the fallback's own result, let Newton converge at once; the nodes of
 the level shifters, of the dac, of the sink or of the source alone did not. The difficulty is
 spread over the analog nodes, not held by the latches, so the benches carry no nodesets.
 
-## Open
+## Defined start from zero supplies
 
-The schematic run of the channel bench at slow still needs the transient fallback. A defined
-start for it would ramp vdd, vddl and the reference from zero as the startup bench does,
-which moves the sequencer's timing in the channel benches, and has not been done.
+With the sink core's fingers joined (commit a00f842), the linearity bench's operating point at
+code 0 failed outright at slow: dynamic and true gmin stepping, source stepping and the
+transient fallback all stopped, every node nan, the message naming node irefa. Nodesets of
+the bias nodes, and of the bias and every latch together, did not help. The `.ci/run` on
+that commit also noted the fallback for channel and channel_code1.
+
+The linearity, channel and channel_code1 benches now start every transient from zero
+supplies: vdd and vddl rise from 0 in 1 us, the return and the linearity bench's output
+follow vdd/2 through voltage-controlled sources, and the reference (benches/reference.inc)
+gives 5 uA as long as vdd stands more than about 0.4 V above its node and falls to zero as
+the node nears vdd. The operating point at time zero has every node at 0 V and converges at
+once; the level shifters take their state from the logic inputs as vddl rises, and the bias
+starts through its own start-up device (bias-startup.md). The sequencer's reset is released
+at 3.2 us, after the power-up.
+
+Two things were needed on the way:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The power-up stopped with "timestep too small" at node irefa, 1.6 to 2.0 us after time zero, at tt, slow and fast, with the truncation-error check on or off | The bias starts about 1 us after the supplies, and a time step across that regenerative edge gives a Newton iterate that ends in nan (the same kind of stop as in linearity-staircase.md) | 1 pF on the reference line in benches/reference.inc, and in the linearity bench, whose truncation check is off, a source with corners every 20 ns through the first 3 us. Corners every 50 ns still stopped one of the four transients at slow. |
+| An ideal 5 uA source into the reference node drives it far above vdd in a Newton iterate where the reference device is off | The node has 1 Gohm and the current source only | The bench reference's current falls to zero as its node nears vdd (a tanh of the headroom); with at least 1.4 V of headroom, as in every bench once powered, it is 5 uA to 1e-12. |
+
+`signoff sim signoff/mimsy.toml B --corner C` on commit e95ef94, for B in linearity, channel
+and channel_code1 and C in tt, slow and fast: every run finished without the note on the
+transient fallback. The shorting bench, with constant supplies, converges by gmin stepping and
+has no such note either. Figures of the channel benches moved by at most 0.05 % of charge
+(charge_code1 0.14 to 0.19 % at tt); the linearity comparison is in linearity-staircase.md.
