@@ -34,7 +34,7 @@ current more than 10 % away from 630 uA, gets the whole rest of the record, so t
 
 | Corner | settle_us | Final current | Run |
 |---|---|---|---|
-| tt | 1.28 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit STARTUP_COMMIT |
+| tt | 1.28 us | 633.5 uA | `signoff sim signoff/mimsy.toml startup --corner tt`, commit aea87f0 |
 | slow | 1.14 us | 632.5 uA | the same, `--corner slow` |
 | fast | 1.35 us | 634.7 uA | the same, `--corner fast` |
 
