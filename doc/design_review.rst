@@ -171,8 +171,10 @@ its own on cases that the benches did not hold. Each case below held.
      - costs CI time
      - The linearity staircase cost 200 to 300 CPU s a sample and most of CI's CPU time. CI
        took 34.5 to 61 minutes on 8 cores.
-     - A linearity bench at a tenth of the cost, with every code of both phases on
-       transistors (doc/notes/linearity-cost.md).
+     - A linearity bench of quasi-static staircases from power-up, at about a sixth of the
+       cost, with every code of both phases on transistors through the drivers and level
+       shifters; the sink core's fingers joined in the channel benches
+       (doc/notes/linearity-staircase.md, doc/notes/cpu-time.md).
      - ``.ci/run`` prints its own wall and CPU time.
    * - DR-15
      - makes a figure untrue
@@ -223,8 +225,28 @@ Cases found in the revision
      - The MOS dummies of DR-13, whose charge scales with the code.
      - phase_imbalance, charge and charge_code1 at every corner.
    * - R3-3
-     - costs supply current, open
+     - costs supply current
      - With vdd up and vddl absent, the level-shifter latches have no defined state and their
        output inverters draw 1.7 to 4.9 mA from vdd. No enable is asserted.
-     - None yet. The level shifters need a defined state without vddl.
-     - startup bench with vddl 100 us late, run once (doc/notes/bias-startup.md).
+     - Two weak keepers from the bias lines in each level shifter settle the latch with its
+       output low; the channel then draws 126 to 127 uA without vddl
+       (doc/notes/bias-startup.md).
+     - startup bench with vddl 100 us late, run once at each corner (doc/notes/bias-startup.md).
+   * - R3-4
+     - makes rows unmeasured
+     - With the sink core's fingers joined, the linearity bench's operating point at code 0
+       failed at slow (gmin stepping, source stepping and the transient fallback all
+       stopped), and the startup bench stopped at tt, 7.6 us into the ramp, at its reference
+       feed.
+     - The linearity, channel and channel_code1 benches start from zero supplies with a
+       reference that gives no current above vdd and 1 pF on its line; the start-up feed's
+       current stops at ground (doc/notes/operating-point-convergence.md,
+       doc/notes/bias-startup.md).
+     - linearity, channel, channel_code1 and startup at every corner, none by the transient
+       fallback.
+   * - R3-5
+     - leaves dnl and inl open
+     - Seven of the 90 linearity runs (slow samples 1, 23, 24, 26, 27 and 30, fast sample
+       28) stop a few ns after a code edge, where a Newton iterate ends in nan.
+     - Open. The attempts are in doc/notes/linearity-staircase.md.
+     - dnl and inl in signoff/pending.

@@ -37,31 +37,43 @@ The SPICE order is `mimsy vdd vddl vss iref d0 d1 d2 d3 d4 d5 cathodic anodic sh
 | Parameter | Default (cycles of the 1 MHz clock) |
 |---|---|
 | SETTLE_CYCLES | 32 |
+| WAKE_CYCLES | 96 |
 | CATHODIC_CYCLES | 50 |
 | GAP_CYCLES | 10 |
 | ANODIC_CYCLES | 50 |
 | SHORTING_CYCLES | 50 |
 
-A start pulse, taken only when idle, latches the amplitude into the code. The settle state
-lets the mirror gate lines reach the new code before the cathodic phase. After reset the
-code is 0 and the lines are off, and at code 1 the sink needs up to 24 us to settle, which
-sets the default of 32 cycles (doc/notes/code1-settling.md).
+A start pulse, taken only when idle, latches the amplitude into the code; a start at
+amplitude 0 is ignored, so the code never drops to 0. Reset leaves code 1 in the DAC, so the
+mirror gate lines never drift off. The settle state lets the lines reach the new code before
+the cathodic phase: WAKE_CYCLES for the first pulse after reset, where the lines start from
+their power-up state, and SETTLE_CYCLES for every later one, where the worst change is code 63
+to 1, about 21 us in the sink (doc/notes/code1-settling.md).
 
 ## Performance
 
-The figures are from the schematic, in the `signoff run signoff/mimsy.toml` of `.ci/run` on
-commit 945d4b1. Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C).
+Figures from the `signoff run signoff/mimsy.toml` of `.ci/run` on commit 1eb7ecb, with the drawn
+dac, sink core and aux_n extracted and the other cells from their schematics. Corners: tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -20 C, resistors and capacitors wcs) and fast (ff, 3.6 V,
+85 C, bcs).
 
 | Parameter | Condition | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Full-scale current | out = vdd/2, sink | 630.4 uA | 630.3 uA | 630.7 uA | |
-| Phase charge error | full scale, 50 us, worse phase | 0.73 % | 0.86 % | 0.56 % | at most 3 % |
-| Phase charge error | code 1, after reset and after code 63 | 0.85 % | 0.85 % | 0.88 % | at most 3 % |
-| Sink current change | out 0.5 V to vdd - 0.5 V | 0.0008 % | 0.0004 % | 0.0025 % | at most 0.5 % |
+| Full-scale current | out = vdd/2, sink | 630.4 uA | 630.3 uA | 630.6 uA | |
+| Phase charge error | full scale, 50 us, worse phase | 0.054 % | 0.035 % | 0.091 % | at most 3 % |
+| Cathodic less anodic charge | full scale, of the nominal charge | 0.0049 % | 0.0004 % | 0.013 % | at most 0.2 % |
+| Phase charge error | code 1, after reset and after code 63 | 0.19 % | 0.20 % | 0.19 % | at most 3 % |
+| Sink current change | out 0.5 V to vdd - 0.5 V | 0.0006 % | 0.0003 % | 0.0022 % | at most 0.5 % |
 | Source current change | out 0.5 V to vdd - 0.5 V | 0.0014 % | 0.0001 % | 0.010 % | at most 0.5 % |
-| DNL, worst of 30 samples | endpoint, out = vdd/2 | 0.123 LSB | 0.130 LSB | not converged at sample 25 | at most 0.5 LSB |
-| INL, worst of 30 samples | endpoint, out = vdd/2 | 0.214 LSB | 0.243 LSB | not converged at sample 25 | at most 0.5 LSB |
-| Anodic against cathodic current, worst of 30 samples | full scale | 2.47 % | 2.57 % | 2.37 % | at most 2 % (missed at one sample) |
-| Least phase margin | every regulated loop, codes 1 and 63 | 63.9 deg | 65.0 deg | 64.4 deg | at least 50 deg |
-| Supply current | full scale, output current excluded | 157.4 uA | | | at most 200 uA |
-| Shorting switch resistance | 0.3 V electrode | 171 Ohm | 223 Ohm | 148 Ohm | at most 250 Ohm |
+| DNL, worst sample | endpoint, out = vdd/2, 30 samples | 0.148 LSB | 0.156 LSB (24 samples ran) | 0.135 LSB (29 ran) | at most 0.5 LSB |
+| INL, worst sample | endpoint, out = vdd/2, 30 samples | 0.130 LSB | 0.132 LSB (24 ran) | 0.142 LSB (29 ran) | at most 0.5 LSB |
+| Anodic against cathodic current, worst sample | full scale, 30 samples | 0.89 % | 0.92 % | 0.84 % | at most 2 % |
+| Least phase margin | every regulated loop, codes 1 and 63 | 55.96 deg | 57.36 deg | 56.73 deg | at least 50 deg |
+| Start-up | vdd at 90 % to sink current within 1 % | 1.28 us | 1.14 us | 1.35 us | at most 50 us |
+| Supply current | full scale, output current excluded | 160.0 uA | | | at most 200 uA |
+| Shorting switch resistance | 0.3 V electrode, code 63 held | 131.6 Ohm | 177.8 Ohm | 112.4 Ohm | at most 250 Ohm |
+| Open shorting switch leakage | code 63 held, both phases off | -0.13 nA | 0.001 nA | 3.4 nA | |
+
+At ss, 3.0 V and 85 C the switch measures 226.7 Ohm (project row shorting_switch_hot). The
+linearity runs that stopped are listed in signoff/pending. Mean and sigma of each mismatch
+row are in the README.

@@ -52,8 +52,13 @@ and with it the code-1 settling and the source output area.
 
 With the chosen sizes, `signoff sim signoff/mimsy.toml balance --corner X` on commit 6a6d259
 gave a worst sample of 0.96 % at tt, 1.20 % at slow and 1.08 % at fast. The instances added
-since then shift the random stream, so the samples of later runs differ. The README gives the
-figures of the last `.ci/run`.
+since then shift the random stream, so the samples of later runs differ.
+
+In the `.ci/run` on commit 1eb7ecb, with the drawn cells extracted and the sink core's fingers
+joined, the 30 samples of each corner gave a sigma of 0.237 % at tt, 0.242 % at slow and
+0.242 % at fast, and a worst sample (17) of 0.889, 0.920 and 0.842 % (the README's table).
+Joining the fingers gives the sink's two mirror devices one draw each of the per-instance
+length and width, which reads the row worse than the fingers apart (sink-joined-fingers.md).
 
 ## Headroom after the change
 

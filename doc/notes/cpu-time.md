@@ -17,6 +17,10 @@ while other runs shared it.
 | shorting | tt, slow, fast | 21 to 33 |
 | balance | tt, slow, fast, nominal | 11 |
 | sink_compliance, source_compliance | tt, slow, fast | 8.5 to 9.5 |
+| linearity, power-up runs, sink core's fingers joined (commit e95ef94) | `signoff sim signoff/mimsy.toml linearity --corner C --samples 0`, tt, slow, fast | 38, 39, 37 |
+| channel, power-up, fingers joined (commit e95ef94) | tt, slow, fast | 54, 52, 48 |
+| channel_code1, power-up, fingers joined (commit e95ef94) | tt, slow, fast | 128, 123, 121 |
+| startup (commit aea87f0) | tt, slow, fast | 13, 12, 10 |
 
 The linearity bench was first a DC sweep of 128 operating points. Every code step flips a
 level-shifter latch, which Newton can't follow from the previous point, so nearly every
@@ -26,11 +30,24 @@ and two phase changes. Its replacement reads operating points at the end of each
 truncation-error check off, which cuts the cost of an edge from about 150 time points to 23
 (linearity-staircase.md).
 
-## CI estimate
+## CI
+
+`.ci/run` on commit 1eb7ecb, on a clean clone with an empty HOME, on this machine's 8 cores:
+wall time 12 min 6 s, CPU time 85.9 min, as it printed. The `signoff run` of
+signoff/mimsy.toml took 691 s of that wall time. Both are within the 30 minutes on 8 cores
+and the 150 CPU minutes of DR-14; on 2 cores the same 85.9 CPU minutes would take about 45
+minutes.
+
+By the single runs above, the 83 linearity runs that finish account for about 53 CPU
+minutes, balance for about 16, stability for about 11 and channel_code1 for about 6. These
+add up to more than the measured total, since the single runs shared the machine with others
+and were read on other commits; the linearity bench is still the largest part.
+
+## Earlier
 
 | Rows | Runs | CPU min |
 |---|---|---|
-| dnl, inl, dnl_stretch (linearity, 30 samples at 3 corners) | 90 | 300, now about 100 (linearity-staircase.md) |
+| dnl, inl, dnl_stretch (linearity, 30 samples at 3 corners) | 90 | 300, then about 100, now about 55 |
 | balance (30 samples at 3 corners) | 90 | 17 |
 | charge_typ, charge (channel, 3 corners) | 3 | 6 |
 | charge_code1 (channel_code1, 3 corners) | 3 | 19 |
@@ -38,11 +55,9 @@ truncation-error check off, which cuts the cost of an edge from about 150 time p
 | supply_current, shorting_switch, the two flatness rows | 10 | 3 |
 | planted fault on sink_flatness (sink_compliance, 3 corners) | 3 | 0.5 |
 | own tests and the sequencer build | | 0.5 |
-| total | | about 357 |
+| total, estimated before the drawn cells | | about 357 |
 
-On 8 cores that is about 45 minutes if the runs spread evenly. The `.ci/run` on commit
-945d4b1 took 61 minutes and 464 CPU minutes, twice the aim of 30 minutes, because with every
-core busy a linearity sample took 240 to 340 s. The linearity rows alone take over 300 CPU
-minutes against the 18 that the plan assumed (0.2 CPU minutes a sample, about 0.1 s a code
-and phase). The plan's CPU line therefore no longer holds, and the linearity bench is the
-part to make cheaper.
+The `.ci/run` on commit 945d4b1 took 61 minutes and 464 CPU minutes, because with every core
+busy a linearity sample took 240 to 340 s. The `.ci/run` on commit a00f842, with the drawn
+cells, took 20 min 44 s and 154.7 CPU minutes, with 31 of the 90 linearity runs stopping
+early (its operating point at slow).

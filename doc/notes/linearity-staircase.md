@@ -2,49 +2,54 @@
 
 ## Design
 
-benches/gen_linearity.py writes benches/linearity.sp. The deck runs the same sequence in each
-phase, cathodic first and then anodic, with the phase set by altering the enable sources:
+benches/gen_linearity.py writes benches/linearity.sp. The deck runs four transients, each from
+zero supplies: in each phase, cathodic first and then anodic,
 
-1. an operating point at code 0, which gives that phase's current at code 0;
-2. a transient from the operating point at code 63 that steps the code down to 1, one code
-   change per hold.
+1. a staircase: the supplies rise in 1 us with code 63 on the inputs, code 63 is held for
+   85 us, and the code then steps down to 1, one code change per hold;
+2. code 0: the supplies rise in 1 us with code 0 on the inputs, and the current at 40 us is
+   that phase's current at code 0.
 
-The code and the enables reach the channel through the sg13g2_buf_2 drivers and the channel's
-own level shifters in both analyses. The bit sources carry a dc value of 0 for the operating
-point and a pwl staircase with 2 ns edges for the transient.
+The phase and the code reach the channel through the sg13g2_buf_2 drivers and the channel's
+own level shifters in every run. The bit sources carry the staircase with 2 ns edges; the
+drivers' inputs follow them through voltage-controlled sources whose gain the control block
+sets to 1 for a staircase and to 0 for code 0, and the phase inputs follow vddl through two
+more, one at gain 1 and one at 0. The output is held at vdd/2 through a source that follows
+vdd. The operating point at time zero, with every node at 0 V, converges at once
+(operating-point-convergence.md).
 
-The transient runs with the truncation-error check off (`.option trtol=1e6`). The step then
-restarts at about 0.2 ns after each edge, doubles until it reaches 20 us, and stays there.
-Each hold is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold ends
-on steps of 5 to 20 us, far longer than any settling of the lines, and the current at its end
-is the operating point of that code to within the Newton tolerance. The truncation check
-shapes only the path between operating points, and the comparison below holds every reading
-to its operating point; reltol, abstol and the iteration limits stay those of
-signoff/mimsy.toml. One transient is 4.03 ms long and takes about 1500 time points.
+The transients run with the truncation-error check off (`.option trtol=1e6`). After each edge
+the step restarts at about 0.2 ns, doubles until it reaches 20 us, and stays there. Each hold
+is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold ends on steps of
+5 to 20 us, far longer than any settling of the lines, and the current at its end is the
+operating point of that code to within the Newton tolerance. Through the first 3 us a source
+with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
+start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long.
 
-benches/dcmeasure.py reads linearity_zero.txt (code 0 of each phase) and one staircase file
-for each phase. It takes each current 20 ns before the next code reaches the channel, as
-before, and also the change of that current over the last step of its hold. settle_lsb is the
-largest such change in LSB, and a change above 0.01 LSB fails the run. The checks of missing
-or garbled files, codes never held or held twice, and currents of the wrong sign are kept.
+benches/dcmeasure.py reads the four files. In each it skips the power-up, the rows before one
+phase first reaches the channel, and takes each current 20 ns before the next code reaches
+the channel, or at the end of the run, and also the change of that current over the last step
+of its hold. settle_lsb is the largest such change in LSB, and a change above 0.01 LSB fails
+the run. Missing or garbled files, a run in which no phase is enabled, codes never held or held
+twice, and currents of the wrong sign fail as well.
 
 ## Cost
 
 User CPU seconds of `signoff sim signoff/mimsy.toml linearity --corner C --samples 0`, read with
-`time`, on the tree of commit 45511f4 with the drawn dac, sink_core and aux_n extracted, while
-other runs shared the machine:
+`time`, on this machine with the drawn dac, sink_core and aux_n extracted:
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| code staircase through both phases, as committed before | 245 | 260 | 269 |
-| operating points and a staircase in each phase | 82 | 87 | 76 |
+| Bench | Tree | tt | slow | fast |
+|---|---|---|---|---|
+| code staircase through both phases, as committed before | commit 45511f4 | 245 | 260 | 269 |
+| operating points at code 0 and 63, a staircase in each phase | commit 45511f4 | 82 | 87 | 76 |
+| the same, sink core's fingers joined | commit a00f842 | the operating point at slow stops | | |
+| power-up runs as above, sink core's fingers joined | commit e95ef94 | 38 | 39 | 37 |
 
-The same run with `--schematic` took 25 CPU s at tt for the new bench. It takes 22900 Newton
-iterations there: 6300 in the two operating points at code 0 and 16600 in the two transients,
-of which about 1600 each go to the operating point at code 63 that starts it. The drawn cells
-carry one device instance for each finger (269 in the sink_core alone), so every iteration
-costs about three times as much as with the schematic. The 30 samples of the fast corner took
-33.5 CPU minutes with three runs at once.
+The staircase itself takes about 1500 time points and 3.1 Newton iterations a point; the
+power-up through the 20 ns corners takes about 680 points in each of the four runs. The
+operating points of the earlier bench took 6300 Newton iterations at code 0 and about 1600
+at code 63 in each phase. The joined fingers (one device for each of the sink core's
+transistors, channel-benches note in sink-joined-fingers.md) cut the cost of an iteration.
 
 ## Comparison
 
@@ -69,9 +74,44 @@ up to 0.98 LSB low, and the cathodic codes near 12 read up to 0.54 LSB high, so 
 0.02 LSB agreement by far. The same staircase with every hold made eight times longer stopped
 at tt and slow (see below), so the operating points stand in as the reference.
 
+The power-up bench of today was compared with the same operating points, at nominal, with
+the sink core's fingers apart as they were then (a copy of signoff/mimsy.toml naming
+build/extracted/sink_core.spice, `signoff sim ... linearity --corner C --samples 0` on the
+tree of commit 1eb7ecb) and joined (the same on commit e95ef94, whose bench is the same), in
+LSB:
+
+| Corner | Phase | DNL, operating points | DNL, power-up, apart | DNL, power-up, joined | INL, operating points | INL, power-up, apart | INL, power-up, joined |
+|---|---|---|---|---|---|---|---|
+| tt | anodic | 0.00046 | 0.00046 | 0.00046 | 0.00100 | 0.00101 | 0.00101 |
+| tt | cathodic | 0.00047 | 0.00047 | 0.00058 | 0.00106 | 0.00115 | 0.00128 |
+| slow | anodic | 0.00053 | 0.00053 | 0.00053 | 0.00057 | 0.00060 | 0.00060 |
+| slow | cathodic | 0.00053 | 0.00053 | 0.00054 | 0.00047 | 0.00046 | 0.00062 |
+| fast | anodic | 0.00060 | 0.00059 | 0.00059 | 0.00323 | 0.00335 | 0.00335 |
+| fast | cathodic | 0.00190 | 0.00071 | 0.00072 | 0.00354 | 0.00429 | 0.00438 |
+
+Every figure lies within 0.0012 LSB of the operating points', against the 0.02 LSB asked.
+The operating points ran on the tree of commit 45511f4, before the shorting switch was
+widened and before the bench's reference took its present form, which accounts for part of
+the difference at fast.
+
 ## Mismatch samples
 
-`signoff sim signoff/mimsy.toml linearity --corner C -j 6` on commit 89d17ea with this bench:
+The `signoff run signoff/mimsy.toml` of `.ci/run` on commit 1eb7ecb (the power-up bench, the
+sink core's fingers joined), summed by `python3 doc/mismatch_table.py`:
+
+| Corner | Samples run | DNL worst (sample) | DNL mean, sigma | INL worst (sample) | INL mean, sigma |
+|---|---|---|---|---|---|
+| tt | 30 of 30 | 0.148 (15) | 0.064, 0.029 | 0.130 (3) | 0.070, 0.021 |
+| slow | 24 of 30 | 0.156 (15) | 0.067, 0.032 | 0.132 (3) | 0.077, 0.025 |
+| fast | 29 of 30 | 0.135 (15) | 0.061, 0.027 | 0.142 (3) | 0.066, 0.022 |
+
+Samples 1, 23, 24, 26, 27 and 30 at slow and sample 28 at fast stopped with "timestep too
+small" a few ns after a code edge (see below), so the dnl and inl rows are not measured there
+and stay in signoff/pending. The figures above are over the samples that ran; settle_lsb was at
+most 0.0008 LSB in every one.
+
+`signoff sim signoff/mimsy.toml linearity --corner C -j 6` on commit 89d17ea, with the earlier
+bench (operating points) and the fingers apart:
 
 | Corner | Samples run | DNL worst (sample) | DNL mean, sigma | INL worst (sample) | INL mean, sigma | settle_lsb worst | CPU s a sample |
 |---|---|---|---|---|---|---|---|
@@ -79,9 +119,10 @@ at tt and slow (see below), so the operating points stand in as the reference.
 | slow | 24 of 30 | 0.157 (15) | 0.067, 0.033 | 0.108 (3) | 0.072, 0.018 | 0.0003 | 70 |
 | fast | 29 of 30 | 0.136 (15) | 0.060, 0.028 | 0.111 (24) | 0.062, 0.021 | 0.0007 | 65 |
 
-Samples 1, 16, 22, 24, 28 and 30 at slow and sample 30 at fast stopped with "timestep too
-small" (see below), so the dnl and inl rows are not measured there. The figures above are over
-the samples that ran. Sample 25 at fast ran.
+Samples 1, 16, 22, 24, 28 and 30 at slow and sample 30 at fast stopped there. The INL of
+sample 3 rises from 0.104 to 0.130 LSB at tt with the fingers joined, because the kit then
+draws one length and width for each joined device where it drew one for each finger
+(sink-joined-fingers.md).
 
 ## Stopped samples
 
@@ -108,6 +149,18 @@ None gave every sample at every corner:
 | first order, such corners 4, 8 and 16 ns after each edge, anodic staircase only | slow 4 of 30 |
 | `cshunt` of 1 fF, 100 fF or 1 pF on every node, second order, anodic staircase only | slow 3, 1 and 2 of 30 |
 | truncation check on, first or second order | slow sample 30 still stops at 90.24 us |
+
+| power-up runs in place of the operating points, sink core's fingers joined (commit 1eb7ecb) | tt 0 of 30, slow 6 of 30, fast 1 of 30 |
+| the same with itl4 = 10 or 30 in place of 200, slow samples 1, 23 and 24 | every one stops at the same time as before |
+| the same with method=trap, slow samples 1, 23 and 24 | samples 23 and 24 stop in both staircases, sample 1 runs |
+
+As a diagnosis only, the bias's two rppd resistors (r3_cmc through OSDI) were made linear
+resistors of about the same value in copies of the run folders of slow samples 1, 23, 26, 27
+and 30: four of them ran through, and sample 1 stopped at another edge (1.40 ms in place of
+2.81 ms, naming node xdut.cath). The nan can thus arise in more than one model, and the
+stops follow the exact path of the steps: a copy of sample 24's deck cut to a 300 us
+cathodic staircase ran past the edge at 220.8 us where the whole deck stops, while the whole
+deck with the longest step set to 10 us or 5 us in place of 20 us stopped at that same edge.
 
 The figures of the samples that ran do not depend on these choices: with 20 ps edges and first
 order they moved by at most 0.00003 LSB at slow and fast. The bench keeps 2 ns edges and
