@@ -153,6 +153,16 @@ None gave every sample at every corner:
 | power-up runs in place of the operating points, sink core's fingers joined (commit 1eb7ecb) | tt 0 of 30, slow 6 of 30, fast 1 of 30 |
 | the same with itl4 = 10 or 30 in place of 200, slow samples 1, 23 and 24 | every one stops at the same time as before |
 | the same with method=trap, slow samples 1, 23 and 24 | samples 23 and 24 stop in both staircases, sample 1 runs |
+| the same with rshunt = 1e9 in place of 1e12, the seven runs that stopped | five of seven stop, three of them at other edges |
+| the same with gmin = 1e-9 in place of 1e-11, the seven runs | all seven stop at the same edges and times |
+| the same with corners 1 us, 100 ns and 10 ns ahead of every edge, so that the step shrinks before it, the seven runs | all seven stop, six at the same edges and times |
+
+On the copies of the `.ci/run` of commit 1eb7ecb, each stop lies within 5 ns of a code edge,
+and most within 0.3 ns of its start, on the first step into the edge: 60 to 59, 52 to 51, 48
+to 47, 40 to 39, 36 to 35, 32 to 31, 24 to 23 and 10 to 9 among them, mostly edges where
+several bits change at once. A change of gmin or of the steps ahead of the edge leaves the
+stop where it was, which points to a model that evaluates to nan at that bias rather than
+to the step control.
 
 As a diagnosis only, the bias's two rppd resistors (r3_cmc through OSDI) were made linear
 resistors of about the same value in copies of the run folders of slow samples 1, 23, 26, 27
