@@ -169,8 +169,10 @@ to the step control.
 As a diagnosis only, the bias's two rppd resistors (r3_cmc through OSDI) were made linear
 resistors of about the same value in copies of the run folders of slow samples 1, 23, 26, 27
 and 30: four of them ran through, and sample 1 stopped at another edge (1.40 ms in place of
-2.81 ms, naming node xdut.cath). The nan can thus arise in more than one model, and the
-stops follow the exact path of the steps: a copy of sample 24's deck cut to a 300 us
+2.81 ms, naming node xdut.cath). The same change on all 90 runs (a copy of the cells with
+the two resistors linear, `signoff sim` of a copy of signoff/mimsy.toml naming it) left 1 of
+30 stopped at tt, 5 at slow and 3 at fast: the rppd model is not the one source of the nan,
+and the stops follow the exact path of the steps: a copy of sample 24's deck cut to a 300 us
 cathodic staircase ran past the edge at 220.8 us where the whole deck stops, while the whole
 deck with the longest step set to 10 us or 5 us in place of 20 us stopped at that same edge.
 
