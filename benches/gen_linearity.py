@@ -99,8 +99,9 @@ def waveform(levels, times):
 def deck():
     steps = schedule()
     times = [0.0]
-    for _, hold in steps:
-        times.append(times[-1] + hold + (POWER_UP if not times[1:] else 0.0))
+    for index, (_, hold) in enumerate(steps):
+        # the first code also waits out the power-up
+        times.append(times[-1] + hold + (POWER_UP if index == 0 else 0.0))
 
     corners = [f"{step * 20}n 0" for step in range(151)]
     pace = "\n+ ".join(" ".join(corners[start:start + 12]) for start in range(0, len(corners), 12))

@@ -2,7 +2,7 @@
 
 ## Why
 
-Magic extracts the drawn sink core as one device for each finger: 269 MOS instances, of which
+Magic extracts the drawn sink core as one device for each finger: 265 MOS instances, of which
 the output device alone has 160. Every Newton iteration of a channel bench then costs about
 three times what it costs with the schematic (linearity-staircase.md), and the channel
 benches took most of CI's CPU time.
