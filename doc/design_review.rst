@@ -180,7 +180,7 @@ its own on cases that the benches did not hold. Each case below held.
      - makes a figure untrue
      - The anodic charge window ran 1 us past the anodic enable's fall, into the shorting
        phase, and counted the electrode's discharge.
-     - Every phase window ends at the next enable's rise (benches/measure.py).
+     - Every phase window ends at the next enable's rise (measure/transient.py).
      - tests/test_measure.py: a pulse with 400 uA of discharge after the anodic phase must
        keep its anodic charge.
    * - DR-16

@@ -6,7 +6,7 @@ import os
 import tempfile
 import unittest
 
-from benches import loopgain
+from measure import loopgain
 
 FREQUENCY = [10 ** (k / 20) for k in range(201)]
 

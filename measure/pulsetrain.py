@@ -5,15 +5,15 @@ import argparse
 import os
 import sys
 
-from benches import measure
-from benches.measure import MeasureError, next_rise, read_table, rises, windows
+from measure import transient
+from measure.transient import MeasureError, next_rise, read_table, rises, windows
 
 COLUMNS = ["v(cathodic)", "v(anodic)", "v(shorting)", "i(vel)"]
 
 
 def phase_charge(time, current, window, sign, code, others):
     """Charge over the window and its turn-off tail, cut at the next edge of another enable."""
-    return measure.phase_charge(time, current, window, sign, code,
+    return transient.phase_charge(time, current, window, sign, code,
                                 limit=next_rise(window, others))
 
 
@@ -78,7 +78,7 @@ def main(argv=None):
         table = read_table(os.path.join(args.dir, f"{args.bench}.txt"), COLUMNS)
         figures = train(table, args.codes)
     except MeasureError as error:
-        print(f"pulsecharge: {error}", file=sys.stderr)
+        print(f"pulsetrain: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,8 +6,8 @@ from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 from unittest import mock
 
-from benches import dcmeasure
-from benches.dcmeasure import ANODIC, CATHODIC, MeasureError
+from measure import static
+from measure.static import ANODIC, CATHODIC, MeasureError
 
 LSB = 10e-6
 
@@ -86,41 +86,41 @@ class Compliance(unittest.TestCase):
     def test_known_droop(self):
         # 1 % low at the bottom, flat elsewhere
         voltages, currents = self.sweep(lambda v: -0.01 if v < 0.6 else 0.0, CATHODIC)
-        delta, middle = dcmeasure.compliance(voltages, currents, self.vdd, CATHODIC)
+        delta, middle = static.compliance(voltages, currents, self.vdd, CATHODIC)
         self.assertAlmostEqual(delta, 1.0, places=9)
         self.assertAlmostEqual(middle, 630e-6, places=12)
 
     def test_double_droop_doubles(self):
         voltages, currents = self.sweep(lambda v: 0.004 * (v - self.vdd / 2), ANODIC)
-        single, _ = dcmeasure.compliance(voltages, currents, self.vdd, ANODIC)
+        single, _ = static.compliance(voltages, currents, self.vdd, ANODIC)
         voltages, currents = self.sweep(lambda v: 0.008 * (v - self.vdd / 2), ANODIC)
-        double, _ = dcmeasure.compliance(voltages, currents, self.vdd, ANODIC)
+        double, _ = static.compliance(voltages, currents, self.vdd, ANODIC)
         self.assertAlmostEqual(single, 0.4 * (self.vdd / 2 - 0.5), places=9)
         self.assertAlmostEqual(double, 2 * single, places=9)
 
     def test_reference_is_the_middle(self):
         # a straight slope through the middle gives the same figure at both ends
         voltages, currents = self.sweep(lambda v: 0.002 * (v - self.vdd / 2), CATHODIC)
-        delta, middle = dcmeasure.compliance(voltages, currents, self.vdd, CATHODIC)
+        delta, middle = static.compliance(voltages, currents, self.vdd, CATHODIC)
         self.assertAlmostEqual(middle, 630e-6, places=12)
         self.assertAlmostEqual(delta, 0.2 * (self.vdd / 2 - 0.5), places=9)
 
     def test_wrong_sign_fails(self):
         voltages, currents = self.sweep(lambda v: 0.0, ANODIC)
         with self.assertRaises(MeasureError):
-            dcmeasure.compliance(voltages, currents, self.vdd, CATHODIC)
+            static.compliance(voltages, currents, self.vdd, CATHODIC)
 
     def test_short_sweep_fails(self):
         voltages, currents = self.sweep(lambda v: 0.0, ANODIC)
         with self.assertRaises(MeasureError):
-            dcmeasure.compliance(voltages[:-3], currents[:-3], self.vdd, ANODIC)
+            static.compliance(voltages[:-3], currents[:-3], self.vdd, ANODIC)
         with self.assertRaises(MeasureError):
-            dcmeasure.compliance(voltages[3:], currents[3:], self.vdd, ANODIC)
+            static.compliance(voltages[3:], currents[3:], self.vdd, ANODIC)
 
 
 class Linearity(unittest.TestCase):
     def test_ideal(self):
-        dnl, inl, lsb = dcmeasure.endpoint_linearity(ideal_codes(), ANODIC)
+        dnl, inl, lsb = static.endpoint_linearity(ideal_codes(), ANODIC)
         self.assertAlmostEqual(dnl, 0, places=9)
         self.assertAlmostEqual(inl, 0, places=9)
         self.assertAlmostEqual(lsb, LSB, places=15)
@@ -128,7 +128,7 @@ class Linearity(unittest.TestCase):
     def test_known_major_carry(self):
         # bit 5 half an LSB heavy: step 31 to 32 is 1.5 LSB raw
         currents = [code * LSB + (0.5 * LSB if code >= 32 else 0.0) for code in range(64)]
-        dnl, inl, lsb = dcmeasure.endpoint_linearity(currents, ANODIC)
+        dnl, inl, lsb = static.endpoint_linearity(currents, ANODIC)
         fitted = 63.5 * LSB / 63
         self.assertAlmostEqual(lsb, fitted, places=15)
         self.assertAlmostEqual(dnl, 1.5 * LSB / fitted - 1, places=9)
@@ -137,43 +137,43 @@ class Linearity(unittest.TestCase):
     def test_doubled_error_doubles(self):
         single = [code * LSB + (0.1 * LSB if code == 20 else 0.0) for code in range(64)]
         double = [code * LSB + (0.2 * LSB if code == 20 else 0.0) for code in range(64)]
-        one = dcmeasure.endpoint_linearity(single, ANODIC)
-        two = dcmeasure.endpoint_linearity(double, ANODIC)
+        one = static.endpoint_linearity(single, ANODIC)
+        two = static.endpoint_linearity(double, ANODIC)
         self.assertAlmostEqual(one[0], 0.1, places=9)
         self.assertAlmostEqual(two[0], 0.2, places=9)
         self.assertAlmostEqual(two[1], 2 * one[1], places=9)
 
     def test_cathodic_reads_negative(self):
         currents = [-value for value in ideal_codes()]
-        dnl, inl, lsb = dcmeasure.endpoint_linearity(currents, CATHODIC)
+        dnl, inl, lsb = static.endpoint_linearity(currents, CATHODIC)
         self.assertAlmostEqual(lsb, LSB, places=15)
         with self.assertRaises(MeasureError):
-            dcmeasure.endpoint_linearity(currents, ANODIC)
+            static.endpoint_linearity(currents, ANODIC)
 
     def test_wrong_count_fails(self):
         with self.assertRaises(MeasureError):
-            dcmeasure.endpoint_linearity(ideal_codes()[:63], ANODIC)
+            static.endpoint_linearity(ideal_codes()[:63], ANODIC)
         with self.assertRaises(MeasureError):
-            dcmeasure.endpoint_linearity(ideal_codes() + [64 * LSB], ANODIC)
+            static.endpoint_linearity(ideal_codes() + [64 * LSB], ANODIC)
 
     def test_worse_phase_both_orders(self):
-        self.assertEqual(dcmeasure.worse({"anodic": (0.3, 0.1), "cathodic": (0.2, 0.4)}), (0.3, 0.4))
-        self.assertEqual(dcmeasure.worse({"anodic": (0.2, 0.4), "cathodic": (0.3, 0.1)}), (0.3, 0.4))
+        self.assertEqual(static.worse({"anodic": (0.3, 0.1), "cathodic": (0.2, 0.4)}), (0.3, 0.4))
+        self.assertEqual(static.worse({"anodic": (0.2, 0.4), "cathodic": (0.3, 0.1)}), (0.3, 0.4))
         with self.assertRaises(MeasureError):
-            dcmeasure.worse({})
+            static.worse({})
 
 
 class Balance(unittest.TestCase):
     def test_known(self):
-        self.assertAlmostEqual(dcmeasure.balance(633e-6, -630e-6), 100 * 3 / 630, places=9)
-        self.assertAlmostEqual(dcmeasure.balance(630e-6, -633e-6), 100 * 3 / 633, places=9)
-        self.assertAlmostEqual(dcmeasure.balance(1260e-6, -630e-6), 100.0, places=9)
+        self.assertAlmostEqual(static.balance(633e-6, -630e-6), 100 * 3 / 630, places=9)
+        self.assertAlmostEqual(static.balance(630e-6, -633e-6), 100 * 3 / 633, places=9)
+        self.assertAlmostEqual(static.balance(1260e-6, -630e-6), 100.0, places=9)
 
     def test_sign_fails(self):
         with self.assertRaises(MeasureError):
-            dcmeasure.balance(-630e-6, 630e-6)
+            static.balance(-630e-6, 630e-6)
         with self.assertRaises(MeasureError):
-            dcmeasure.balance(630e-6, 630e-6)
+            static.balance(630e-6, 630e-6)
 
 
 class Files(unittest.TestCase):
@@ -185,7 +185,7 @@ class Files(unittest.TestCase):
     def run_main(self, bench, environment):
         output, errors = io.StringIO(), io.StringIO()
         with mock.patch.dict(os.environ, environment), redirect_stdout(output), redirect_stderr(errors):
-            status = dcmeasure.main([bench, self.path])
+            status = static.main([bench, self.path])
         figures = {}
         for line in output.getvalue().splitlines():
             name, value = line.split(" = ")

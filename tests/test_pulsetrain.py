@@ -4,8 +4,8 @@ import os
 import tempfile
 import unittest
 
-from benches import pulsecharge
-from benches.measure import MeasureError
+from measure import pulsetrain
+from measure.transient import MeasureError
 
 STEP = 0.1e-6
 EDGE = 10e-9
@@ -86,9 +86,9 @@ class TrainTest(unittest.TestCase):
 
     def figures(self, rows, codes=(1, 63, 1)):
         self.folder.write(rows)
-        table = pulsecharge.read_table(os.path.join(self.folder.path, "train.txt"),
-                                       pulsecharge.COLUMNS)
-        return pulsecharge.train(table, list(codes))
+        table = pulsetrain.read_table(os.path.join(self.folder.path, "train.txt"),
+                                       pulsetrain.COLUMNS)
+        return pulsetrain.train(table, list(codes))
 
     def test_nominal_train(self):
         figures = self.figures(record(train_windows(), nominal((1, 63, 1))))
@@ -185,7 +185,7 @@ class InputTest(unittest.TestCase):
     def run_main(self):
         with contextlib.redirect_stdout(io.StringIO()) as out, \
                 contextlib.redirect_stderr(io.StringIO()):
-            code = pulsecharge.main(["train", "--codes", "1", "63", "1",
+            code = pulsetrain.main(["train", "--codes", "1", "63", "1",
                                      "--dir", self.folder.path])
         return code, out.getvalue()
 
@@ -211,7 +211,7 @@ class InputTest(unittest.TestCase):
 
     def test_no_run_folder(self):
         with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
-            pulsecharge.main(["train", "--codes", "1"])
+            pulsetrain.main(["train", "--codes", "1"])
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from benches.table import MeasureError, read_columns
+from measure.table import MeasureError, read_columns
 
 CODES = 64
 FULL_SCALE = CODES - 1
@@ -204,7 +204,7 @@ def measure(bench, folder):
 
 def main(arguments):
     if len(arguments) not in (1, 2):
-        print("usage: dcmeasure.py BENCH [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m measure.static BENCH [FOLDER]", file=sys.stderr)
         return 2
     folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
     try:
@@ -212,7 +212,7 @@ def main(arguments):
             raise MeasureError("SIGNOFF_DIR is not set")
         figures = measure(arguments[0], folder)
     except MeasureError as error:
-        print(f"dcmeasure: {error}", file=sys.stderr)
+        print(f"static: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

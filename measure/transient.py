@@ -5,7 +5,7 @@ import argparse
 import os
 import sys
 
-from benches.table import MeasureError, read_rows
+from measure.table import MeasureError, read_rows
 
 UNIT_CURRENT = 10e-6
 TAIL = 1e-6
@@ -229,7 +229,7 @@ def main(argv=None):
         else:
             figures = supply(table)
     except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
+        print(f"transient: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,7 +5,7 @@ import os
 import tempfile
 import unittest
 
-from benches import measure
+from measure import transient
 
 STEP = 0.1e-6
 EDGE = 10e-9
@@ -66,7 +66,7 @@ class Folder:
                 handle.write(" ".join(str(value) for value in row) + "\n")
 
     def table(self, name, columns):
-        return measure.read_table(os.path.join(self.path, name), columns)
+        return transient.read_table(os.path.join(self.path, name), columns)
 
 
 class ChannelTest(unittest.TestCase):
@@ -76,7 +76,7 @@ class ChannelTest(unittest.TestCase):
 
     def figures(self, rows, code=63):
         self.folder.write("channel.txt", rows)
-        return measure.channel(self.folder.table("channel.txt", measure.COLUMNS["channel"]),
+        return transient.channel(self.folder.table("channel.txt", transient.COLUMNS["channel"]),
                                code)
 
     def test_full_scale_pulse(self):
@@ -145,18 +145,18 @@ class ChannelTest(unittest.TestCase):
         self.assertLess(self.figures(pulse())["phase_imbalance_pct"], 0.01)
 
     def test_phases_swapped(self):
-        with self.assertRaises(measure.MeasureError):
+        with self.assertRaises(transient.MeasureError):
             self.figures(pulse(cathodic=ANODIC, anodic=CATHODIC))
 
     def test_enable_never_asserted(self):
         rows = pulse()
         for row in rows:
             row[2] = 0.0
-        with self.assertRaises(measure.MeasureError):
+        with self.assertRaises(transient.MeasureError):
             self.figures(rows)
 
     def test_enable_left_asserted(self):
-        with self.assertRaises(measure.MeasureError):
+        with self.assertRaises(transient.MeasureError):
             self.figures(pulse(anodic=(70e-6, 200e-6)))
 
 
@@ -167,7 +167,7 @@ class SupplyTest(unittest.TestCase):
 
     def figures(self, rows):
         self.folder.write("supply.txt", rows)
-        return measure.supply(self.folder.table("supply.txt", measure.COLUMNS["supply"]))
+        return transient.supply(self.folder.table("supply.txt", transient.COLUMNS["supply"]))
 
     def test_output_current_taken_out_of_anodic_phase_only(self):
         figures = self.figures(pulse())
@@ -199,7 +199,7 @@ class SupplyTest(unittest.TestCase):
         rows = pulse()
         for row in rows:
             row[5] = -row[5]
-        with self.assertRaises(measure.MeasureError):
+        with self.assertRaises(transient.MeasureError):
             self.figures(rows)
 
 
@@ -223,7 +223,7 @@ class StartupTest(unittest.TestCase):
 
     def figures(self, rows):
         self.folder.write("startup.txt", rows, ["time", "v(vdd)", "i(vout)"])
-        return measure.startup(self.folder.table("startup.txt", measure.COLUMNS["startup"]))
+        return transient.startup(self.folder.table("startup.txt", transient.COLUMNS["startup"]))
 
     def test_exponential_settling(self):
         # within 1 % after tau ln(100), 9.21 us for tau = 2 us
@@ -252,7 +252,7 @@ class StartupTest(unittest.TestCase):
         rows = ramp_up()
         for row in rows:
             row[1] = 0.0
-        with self.assertRaises(measure.MeasureError):
+        with self.assertRaises(transient.MeasureError):
             self.figures(rows)
 
 
@@ -263,7 +263,7 @@ class InputTest(unittest.TestCase):
 
     def run_main(self, bench="channel"):
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-            return measure.main([bench, "--dir", self.folder.path])
+            return transient.main([bench, "--dir", self.folder.path])
 
     def test_missing_file(self):
         self.assertEqual(self.run_main(), 1)

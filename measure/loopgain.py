@@ -7,7 +7,7 @@ import math
 import os
 import sys
 
-from benches.table import MeasureError, read_rows
+from measure.table import MeasureError, read_rows
 
 OUT_TOLERANCE = 0.010
 DRAIN_TOLERANCE = 0.050

@@ -41,7 +41,7 @@ longer settle once.
 
 The testbench benches/channel_code1.sp runs the sequencer in the loop with three starts
 260 us and 200 us apart: code 1 on the first idle cycle after reset, code 63, then code 1
-again. benches/pulsecharge.py finds each phase from the enable edges and integrates the
+again. measure/pulsetrain.py finds each phase from the enable edges and integrates the
 ammeter current over the window and its turn-off tail, cut at the next rise of another
 enable. charge_error_pct_low is the worst phase of the two code-1 pulses.
 

@@ -16,7 +16,7 @@ anodic current as positive and cathodic current as negative.
 | linearity | op at code 0 and a transient staircase from code 63 to 1, in each phase | linearity_zero.txt, linearity_cathodic.txt, linearity_anodic.txt | code, anodic, cathodic; time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
 | balance | op in each phase at code 63 | balance.txt | anodic, cathodic |
 
-benches/dcmeasure.py reads the files in the run folder and prints the figures. It fails on a
+measure/static.py reads the files in the run folder and prints the figures. It fails on a
 missing file or column, a garbled or non-finite row, a sweep that does not cover 0.5 V to
 vdd - 0.5 V, a code that is never held or held twice in a phase, a code whose current still
 moves by more than 0.01 LSB over the last step of its hold, and a current of the wrong sign

@@ -26,7 +26,7 @@ operating point of that code to within the Newton tolerance. Through the first 3
 with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
 start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long.
 
-benches/dcmeasure.py reads the four files. In each it skips the power-up, the rows before one
+measure/static.py reads the four files. In each it skips the power-up, the rows before one
 phase first reaches the channel, and takes each current 20 ns before the next code reaches
 the channel, or at the end of the run, and also the change of that current over the last step
 of its hold. settle_lsb is the largest such change in LSB, and a change above 0.01 LSB fails

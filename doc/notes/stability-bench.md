@@ -16,7 +16,7 @@ closed at the operating point:
 | iinj_LOOP | 0 to inj_LOOP | current injection, ac 1 in the current run |
 | vinj_LOOP | inj_LOOP to gate_LOOP | voltage injection, ac 1 in the voltage run, and ammeter into the gate |
 
-benches/loopgain.py combines the two runs by Middlebrook's double injection:
+measure/loopgain.py combines the two runs by Middlebrook's double injection:
 
     Tv = -v(inj) / v(gate)                       voltage run
     Ti = -i(vdrv) / i(vinj)                      current run
