@@ -2,10 +2,13 @@ CONFIG := signoff/mimsy.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 SAMPLES := 30
+empty :=
+space := $(empty) $(empty)
+comma := ,
 
 include rtl/sequencer.mk
 
-.PHONY: typ corners mc operating-points crossings unit test
+.PHONY: typ corners mc model operating-points crossings unit test
 
 typ: cosim
 	signoff sim $(CONFIG) channel --corner tt
@@ -19,6 +22,10 @@ mc: cosim
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples $(SAMPLES) || exit 1; \
 		done; \
 	done
+
+# fit at each corner from block runs, then the model's pulse against the transistors'
+model: cosim layout
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS))
 
 # the listing reads device names, so it runs on the schematic
 operating-points:

@@ -136,6 +136,18 @@ def unsettled(changes, lsb):
     return max((change / lsb, code) for code, change in enumerate(changes) if change is not None)
 
 
+def code_currents(folder, vddl):
+    """Current and last-step change of every code in each phase, from the linearity runs."""
+    currents = {phase: [None] * CODES for phase in PHASES}
+    changes = {phase: [None] * CODES for phase in PHASES}
+    columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
+    for phase in PHASES:
+        for run in (f"linearity_{phase}_zero.txt", f"linearity_{phase}.txt"):
+            staircase(read_table(Path(folder) / run, columns), vddl / 2, currents, changes)
+    complete(currents)
+    return currents, changes
+
+
 def supply_from_environment(name):
     text = os.environ.get(name)
     if text is None:
@@ -168,13 +180,7 @@ def measure(bench, folder):
 
     elif bench == "linearity":
         vddl = supply_from_environment("SIGNOFF_VDDL")
-        currents = {phase: [None] * CODES for phase in PHASES}
-        columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
-        changes = {phase: [None] * CODES for phase in PHASES}
-        for phase in PHASES:
-            for run in (f"linearity_{phase}_zero.txt", f"linearity_{phase}.txt"):
-                staircase(read_table(folder / run, columns), vddl / 2, currents, changes)
-        complete(currents)
+        currents, changes = code_currents(folder, vddl)
         phases, settle = {}, 0.0
         for phase, polarity in (("anodic", ANODIC), ("cathodic", CATHODIC)):
             dnl, inl, lsb = endpoint_linearity(currents[phase], polarity)
