@@ -25,7 +25,12 @@ module sequencer #(
     if (f > longest) longest = f;
   endfunction
 
-  // every phase must last at least one cycle, because the counter loads its width less one
+  // the counter loads a width less one, so a width of 0 would run the counter's whole range
+  if (SETTLE_CYCLES < 1 || WAKE_CYCLES < 1 || CATHODIC_CYCLES < 1 || GAP_CYCLES < 1 ||
+      ANODIC_CYCLES < 1 || SHORTING_CYCLES < 1) begin : width_check
+    $error("every state of the sequencer must last at least one cycle");
+  end
+
   localparam int LONGEST = longest(SETTLE_CYCLES, WAKE_CYCLES, CATHODIC_CYCLES, GAP_CYCLES,
                                    ANODIC_CYCLES, SHORTING_CYCLES);
   localparam int COUNT_WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
