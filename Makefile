@@ -8,7 +8,7 @@ comma := ,
 
 include rtl/sequencer.mk
 
-.PHONY: typ corners mc model operating-points crossings unit test
+.PHONY: typ corners mc model records plots datasheet operating-points crossings unit test
 
 typ: cosim
 	signoff sim $(CONFIG) channel --corner tt
@@ -26,6 +26,21 @@ mc: cosim
 # fit at each corner from block runs, then the model's pulse against the transistors'
 model: cosim layout
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS))
+
+# phase charge at every code from the model, with the parameters of the last model run
+MODEL_RUNS ?= build/signoff/mimsy/spec/model
+records:
+	python3 -m model.records $(MODEL_RUNS) --out build/records
+
+# RUN names the run that left RUN_FOLDER, e.g. make datasheet RUN=".ci/run on commit 1234abc"
+RUN_FOLDER ?= build/signoff
+plots:
+	@test -n "$(RUN)" || { echo "make $@: set RUN to the name of the run that left $(RUN_FOLDER)" >&2; exit 1; }
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 doc/plots.py $(RUN_FOLDER) --run "$(RUN)"
+
+datasheet: plots
+	python3 doc/gen_datasheet.py $(RUN_FOLDER) --run "$(RUN)"
 
 # the listing reads device names, so it runs on the schematic
 operating-points:

@@ -250,3 +250,47 @@ Cases found in the revision
        28) stop a few ns after a code edge, where a Newton iterate ends in nan.
      - Open. The attempts are in doc/notes/linearity-staircase.md.
      - dnl and inl in signoff/pending.
+   * - R4-1
+     - hides a model error
+     - The phase edges are near steps (10 to 90 % within 0.5 ns, 4 to 10 ns after the
+       enable), with the kick of DR-13 on top. A delay and time constant taken from the 10 and
+       90 % crossings alone would leave out the charge of that kick.
+     - The model's delay at each edge is set so that the delayed first-order step moves the
+       same charge as the transistors' edge (doc/notes/model.md).
+     - model_agreement at every corner; tests/test_model_fit.py recovers a known delay and
+       time constant.
+   * - R4-2
+     - makes the model unmeasured
+     - The model's edge bench, at steps of up to 100 ns, stopped with "timestep too small" at
+       node irefa 1.9 us into the power-up, on the copy with the planted open DAC unit.
+     - Corners every 20 ns through the first 3 us, as in the linearity bench, and every 2 ns
+       for 200 ns after each enable edge (benches/model_edges.sp).
+     - model bench at every corner, and the fault dac_msb_unit_open.
+   * - R4-3
+     - makes the logic unknown
+     - With start unknown while the sequencer is idle, the RTL stays idle, but the netlist
+       mapped onto sg13g2_stdcell takes an unknown state that only reset clears.
+     - start and amplitude must be driven from the release of reset on (datasheet, sequencer
+       timing). The reset test drives them from the cycle before release.
+     - reset test, RTL and gate level (doc/notes/sequencer-bench.md).
+   * - R4-4
+     - breaks the pulse timing
+     - A width parameter of 0 makes the counter load all ones, so that state runs the
+       counter's whole range (128 cycles at the default widths) in place of none.
+     - The RTL refuses a width below one cycle at elaboration.
+     - tests/test_sequencer_widths.py for each of the six widths.
+   * - R4-5
+     - none found
+     - Shorting is asserted on the edge that ends the anodic phase, with no gap, so the
+       switch closes while the source current decays (a turn-off delay and time constant of
+       about 1 to 2.5 ns each in the fitted model, under 0.01 % of the phase charge).
+     - None. The phase window ends at that edge, so the decay is not counted as phase
+       charge, and the electrode takes the remainder as in any discharge.
+     - channel and model benches at every corner.
+   * - R4-6
+     - leaves timing unchecked
+     - The flow platform's copy of the sg13g2_stdcell Liberty is an older revision than the
+       PDK's, and the stock flow repairs one corner.
+     - The flow names the PDK's slow and fast files in CORNERS, with a hold margin of 0.1 ns
+       (doc/notes/sequencer-flow.md).
+     - flow_violations, flow_setup_slack and flow_hold_slack.

@@ -32,6 +32,10 @@ falling clock edge the scoreboard compares code and enables with the reference, 
 monitor counts cycles with more than one of cathodic, anodic and shorting high. Each monitor
 adds at most one failure per device and case, giving the number of cycles and the first one.
 
+Every width must be at least one cycle, because the counter loads a width less one and a
+width of 0 would run the counter's whole range. The RTL refuses such a parameter at
+elaboration, which tests/test_sequencer_widths.py checks for each of the six widths in Icarus.
+
 The logic cases run on a 10 ns clock. The RTL has no delays, and the model steps every 1 ns
 whatever the clock, so the simulated time sets the CPU cost. The charge cases run at the design
 clock of 1 MHz.
