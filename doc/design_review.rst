@@ -252,7 +252,7 @@ Cases found in the revision
      - dnl and inl in signoff/pending.
    * - R4-1
      - hides a model error
-     - The phase edges are near steps (10 to 90 % within 0.5 ns, 4 to 10 ns after the
+     - The phase edges are near steps (10 to 90 % within 0.5 ns, 3.7 to 10 ns after the
        enable), with the kick of DR-13 on top. A delay and time constant taken from the 10 and
        90 % crossings alone would leave out the charge of that kick.
      - The model's delay at each edge is set so that the delayed first-order step moves the

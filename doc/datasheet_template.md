@@ -117,4 +117,27 @@ the next state of the gate-level netlist unknown (doc/notes/sequencer-bench.md).
 
 At full scale each phase delivers 630 uA for 50 us, 31.5 nC.
 
+## Layout
+
+The DAC array, the sink core and the sink's auxiliary amplifier aux_n are drawn in Magic by
+layout/dac.tcl, layout/sink_core.tcl and layout/aux_n.tcl (`make layout`), and the other cells
+are schematics with the kit's wire loads. The DAC units are placed in common centroid with a
+ring of dummies, the sink mirror is interleaved with dummies, and aux_n's input pair is
+interdigitated. The pictures are drawn by doc/plot_layout.py from the GDS that `make layout`
+writes.
+
+| Cell | Area |
+|---|---|
+| dac | 19238 um2 |
+| sink_core | 34044 um2 |
+| aux_n | 1781.6 um2 |
+
+The areas are from `signoff run signoff/mimsy_core.toml` of .ci/run on commit 79d652a.
+
+![DAC array](layout_dac.png)
+
+![Sink core](layout_sink_core.png)
+
+![aux_n](layout_aux_n.png)
+
 <!-- performance -->
