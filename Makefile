@@ -27,8 +27,9 @@ mc: cosim
 model: cosim layout
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS))
 
-# phase charge at every code from the model, with the parameters of the last model run
-MODEL_RUNS ?= build/signoff/mimsy/spec/model
+# phase charge at every code from the model, with the parameters of the last make model; the
+# model runs of make test are in build/signoff/mimsy/spec/model
+MODEL_RUNS ?= build/signoff/mimsy.sim.model/spec/model
 records:
 	python3 -m model.records $(MODEL_RUNS) --out build/records
 

@@ -14,6 +14,7 @@ from measure.table import MeasureError, read_columns, read_rows
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
+PULSE_SOURCES = [ROOT / "rtl/sequencer.sv", ROOT / "model/mimsy_model.sv", ROOT / "model/pulse_bench.sv"]
 FULL_SCALE = 63
 INCLUDE = re.compile(r"""^\.include\s+["']?([^"'\s]+)["']?\s*$""", re.I)
 BROKEN = re.compile(r"timestep too small|^error|simulation\(s\) aborted|no such vector|"
@@ -83,9 +84,8 @@ def model_pulse(found, folder, vdd, vddl):
     """The model's full-scale pulse with the sequencer, into the electrode, under Icarus."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_parameters.svh").write_text(fit.header(found))
-    sources = [ROOT / "rtl/sequencer.sv", ROOT / "model/mimsy_model.sv", ROOT / "model/pulse_bench.sv"]
     with open(folder / "icarus.log", "w") as log:
-        steps = [["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, sources)],
+        steps = [["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, PULSE_SOURCES)],
                  ["vvp", "-n", "pulse_bench", f"+vdd={vdd}", f"+vddl={vddl}",
                   f"+amplitude={FULL_SCALE}", "+table=model_pulse.txt"]]
         for step in steps:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from measure import transient
 from measure.table import MeasureError
-from model.agreement import ROOT
+from model.agreement import PULSE_SOURCES
 
 CODES = range(1, 64)
 
@@ -18,9 +18,8 @@ CODES = range(1, 64)
 def build(parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_parameters.svh").write_text(Path(parameters).read_text())
-    sources = [ROOT / "rtl/sequencer.sv", ROOT / "model/mimsy_model.sv", ROOT / "model/pulse_bench.sv"]
     with open(folder / "icarus.log", "w") as log:
-        command = ["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, sources)]
+        command = ["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, PULSE_SOURCES)]
         if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
             raise MeasureError(f"iverilog failed, see {folder / 'icarus.log'}")
 

@@ -158,6 +158,7 @@ None gave every sample at every corner:
 | the same with corners 1 us, 100 ns and 10 ns ahead of every edge, so that the step shrinks before it, the seven runs | all seven stop, six at the same edges and times |
 | the same with 50 ns edges, the seven runs | six of seven stop, at other edges |
 | the same with 20 ns edges, all 90 runs (`signoff sim signoff/mimsy.toml linearity --corner tt,slow,fast -j 8`) | the seven all run, but tt 20 of 30, slow 1 of 30 and fast 7 of 30 stop |
+| the KLU solver (`.option klu`) in place of the default Sparse 1.3, slow sample 1 from the run folder of the `.ci/run` on commit 79d652a | stops at 1.958 ms in place of 2.808 ms, again naming node irefa |
 
 On the copies of the `.ci/run` of commit 1eb7ecb, each stop lies within 5 ns of a code edge,
 and most within 0.3 ns of its start, on the first step into the edge: 60 to 59, 52 to 51, 48

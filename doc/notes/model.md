@@ -94,9 +94,9 @@ scale, and its compliance curves at every corner are printed by the model bench 
 doc/plots.py. `make records` runs the model's pulse at every code from 1 to 63 at each corner
 (model/records.py) and writes each phase's charge error to build/records/charge_by_code.csv.
 
-`make records` with the parameters of the model runs of .ci/run on commit 79d652a (each
+`python3 -m model.records` with the model folder of the .ci/run on commit 79d652a gave each
 phase's charge error against code x 10 uA x 50 us, and the cathodic less anodic charge, all
-the model's):
+the model's:
 
 | Code | tt cathodic, anodic | slow cathodic, anodic | fast cathodic, anodic |
 |---|---|---|---|
