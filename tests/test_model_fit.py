@@ -6,7 +6,7 @@ from pathlib import Path
 
 from measure.static import ANODIC, CATHODIC
 from measure.table import MeasureError
-from model import agreement, fit
+from model import agreement, fit, records
 
 WEIGHTS = [10.2e-6, 19.8e-6, 40.5e-6, 79.0e-6, 161.0e-6, 318.0e-6]
 ZERO = 3e-9
@@ -166,3 +166,30 @@ class Flatten(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Records(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_supplies_from_the_header(self):
+        header = self.folder / "header.spice"
+        header.write_text("* slow\n.temp -20\n.param vdd=3.0\n.param vddl=1.08\n")
+        self.assertEqual(records.supplies(header), (3.0, 1.08))
+
+    def test_header_without_vddl_fails(self):
+        header = self.folder / "header.spice"
+        header.write_text(".param vdd=3.0\n")
+        with self.assertRaises(MeasureError):
+            records.supplies(header)
+
+    def test_code_21_at_nominal_parameters(self):
+        parameters = self.folder / "model_parameters.svh"
+        parameters.write_text("\n")
+        records.build(parameters, self.folder / "work")
+        figures = records.pulse(self.folder / "work", 21, 3.3, 1.2)
+        self.assertAlmostEqual(figures["cathodic_charge_nc"], 21 * 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["anodic_charge_nc"], 21 * 0.5, delta=0.005)
