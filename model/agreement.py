@@ -80,19 +80,35 @@ def switch(folder):
     return rows[0][header.index("across")], rows[0][header.index("current")]
 
 
+PULSE_COLUMNS = ["v(cathodic)", "v(anodic)", "v(shorting)", "i(vel)", "i(viref)"]
+
+
+def icarus(command, folder, what):
+    with open(folder / "icarus.log", "a") as log:
+        if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
+            raise MeasureError(f"{what} failed, see {folder / 'icarus.log'}")
+
+
+def build_pulse(parameters, folder):
+    """Compiles the sequencer, the model and its pulse bench with the given parameter list."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "icarus.log").write_text("")
+    (folder / "model_parameters.svh").write_text(parameters)
+    icarus(["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, PULSE_SOURCES)], folder,
+           "iverilog")
+
+
+def run_pulse(folder, code, vdd, vddl, name):
+    """One pulse of the compiled bench at a code, into the electrode; returns its table."""
+    icarus(["vvp", "-n", "pulse_bench", f"+vdd={vdd}", f"+vddl={vddl}", f"+amplitude={code}",
+            f"+table={name}"], folder, f"vvp at code {code}")
+    return transient.read_table(folder / name, PULSE_COLUMNS)
+
+
 def model_pulse(found, folder, vdd, vddl):
     """The model's full-scale pulse with the sequencer, into the electrode, under Icarus."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_parameters.svh").write_text(fit.header(found))
-    with open(folder / "icarus.log", "w") as log:
-        steps = [["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, PULSE_SOURCES)],
-                 ["vvp", "-n", "pulse_bench", f"+vdd={vdd}", f"+vddl={vddl}",
-                  f"+amplitude={FULL_SCALE}", "+table=model_pulse.txt"]]
-        for step in steps:
-            if subprocess.run(step, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
-                raise MeasureError(f"{step[0]} failed, see {folder / 'icarus.log'}")
-    return transient.read_table(folder / "model_pulse.txt", ["v(cathodic)", "v(anodic)", "v(shorting)",
-                                                             "i(vel)", "i(viref)"])
+    build_pulse(fit.header(found), folder)
+    return run_pulse(folder, FULL_SCALE, vdd, vddl, "model_pulse.txt")
 
 
 def model_compliance(found, vdd, side, polarity):
@@ -135,10 +151,11 @@ def run():
         unit, scale = next(units[key] for key in units if key in name)
         figures["_".join(filter(None, ("fit", name.lower(), unit)))] = value * scale
 
-    residual = 0.0
+    residual, full = 0.0, {}
     for side, phase, polarity in (("SINK", "cathodic", CATHODIC), ("SOURCE", "anodic", ANODIC)):
         zero = found[f"{side}_ZERO"]
         weights = [found[f"{side}_WEIGHT{bit}"] for bit in range(fit.BITS)]
+        full[phase] = fit.code_current(zero, weights, FULL_SCALE)
         residual = max(residual, fit.residual_lsb(currents[phase], polarity, zero, weights))
         dnl, inl = fit.linearity(zero, weights)
         figures[f"dnl_{phase}_lsb"], figures[f"inl_{phase}_lsb"] = dnl, inl
@@ -146,9 +163,7 @@ def run():
     figures["fit_residual_lsb"] = residual
     figures["dnl_lsb"] = max(figures["dnl_cathodic_lsb"], figures["dnl_anodic_lsb"])
     figures["inl_lsb"] = max(figures["inl_cathodic_lsb"], figures["inl_anodic_lsb"])
-    sink = fit.code_current(found["SINK_ZERO"], [found[f"SINK_WEIGHT{bit}"] for bit in range(6)], FULL_SCALE)
-    source = fit.code_current(found["SOURCE_ZERO"], [found[f"SOURCE_WEIGHT{bit}"] for bit in range(6)], FULL_SCALE)
-    figures["balance_pct"] = abs(source / sink - 1) * 100
+    figures["balance_pct"] = abs(full["anodic"] / full["cathodic"] - 1) * 100
 
     # the same pulse on the model and on the transistors
     model = transient.channel(model_pulse(found, folder / "model", vdd, vddl), FULL_SCALE)

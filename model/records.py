@@ -4,36 +4,20 @@ at each corner. Too long for CI on transistors, so the model gives it."""
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 from measure import transient
 from measure.table import MeasureError
-from model.agreement import PULSE_SOURCES
+from model import agreement
 
 CODES = range(1, 64)
 
 
-def build(parameters, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_parameters.svh").write_text(Path(parameters).read_text())
-    with open(folder / "icarus.log", "w") as log:
-        command = ["iverilog", "-g2012", "-I", ".", "-o", "pulse_bench", *map(str, PULSE_SOURCES)]
-        if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
-            raise MeasureError(f"iverilog failed, see {folder / 'icarus.log'}")
-
-
 def pulse(folder, code, vdd, vddl):
-    table = folder / f"pulse_{code}.txt"
-    with open(folder / "icarus.log", "a") as log:
-        command = ["vvp", "-n", "pulse_bench", f"+vdd={vdd}", f"+vddl={vddl}", f"+amplitude={code}",
-                   f"+table={table.name}"]
-        if subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
-            raise MeasureError(f"vvp failed at code {code}, see {folder / 'icarus.log'}")
-    figures = transient.channel(transient.read_table(table, ["v(cathodic)", "v(anodic)", "v(shorting)",
-                                                             "i(vel)", "i(viref)"]), code)
-    table.unlink()
+    table = f"pulse_{code}.txt"
+    figures = transient.channel(agreement.run_pulse(folder, code, vdd, vddl, table), code)
+    (folder / table).unlink()
     return figures
 
 
@@ -63,7 +47,7 @@ def main(argv=None):
             run = Path(arguments.runs) / corner
             vdd, vddl = supplies(run / "header.spice")
             folder = out / corner
-            build(run / "model" / "model_parameters.svh", folder)
+            agreement.build_pulse((run / "model" / "model_parameters.svh").read_text(), folder)
             worst = (0.0, None)
             for code in CODES:
                 figures = pulse(folder, code, vdd, vddl)

@@ -189,7 +189,7 @@ class Records(unittest.TestCase):
     def test_code_21_at_nominal_parameters(self):
         parameters = self.folder / "model_parameters.svh"
         parameters.write_text("\n")
-        records.build(parameters, self.folder / "work")
+        agreement.build_pulse(parameters.read_text(), self.folder / "work")
         figures = records.pulse(self.folder / "work", 21, 3.3, 1.2)
         self.assertAlmostEqual(figures["cathodic_charge_nc"], 21 * 0.5, delta=0.005)
         self.assertAlmostEqual(figures["anodic_charge_nc"], 21 * 0.5, delta=0.005)
