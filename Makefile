@@ -55,7 +55,7 @@ CROSSINGS := ss_cold_36,ss_hot_30,ss_hot_36,ff_hot_30,sf,fs,ff_wcs,ss_bcs
 # each block's shortest bench once at the crossings, outside CI
 crossings: cosim layout
 	signoff sim benches/crossings.toml startup sink_compliance source_compliance supply shorting \
-		stability --corner $(CROSSINGS) --out build/signoff/crossings
+		stability plain_op --corner $(CROSSINGS) --out build/signoff/crossings
 	signoff sim benches/crossings.toml balance --samples 0 --corner $(CROSSINGS) \
 		--out build/signoff/crossings-balance
 

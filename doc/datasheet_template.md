@@ -52,6 +52,23 @@ The SPICE order is `mimsy vdd vddl vss iref d0 d1 d2 d3 d4 d5 cathodic anodic sh
 | Electrode | 1 kOhm in series with 100 nF, shunted by 1 MOhm, return at vdd/2 |
 | Output range | 0.5 V to vdd - 0.5 V |
 
+## Starting a testbench
+
+ngspice finds the channel's operating point from dc supplies by Newton iteration and gmin
+stepping at every corner of the operating conditions, with a plain 5 uA current source into
+iref and the electrode above on out (benches/plain_op.sp, row idle_leakage). A testbench can
+therefore start with dc supplies, or ramp them from zero as the project's own benches do. At
+code 0 the DAC takes no current, and a keep-alive of about 10 nA (cells/keepalive.sp) holds the
+source's regulated input side at a defined point. A sequencer in d_cosim presents code 0 at
+time zero, so every such testbench starts there.
+
+Out must have a dc path while the channel is idle, such as the electrode's shunt or a switch
+that is closed at time zero. The idle output is the high impedance of two disabled current
+sources, and with out open its level is set by leakage alone, where the operating point does
+not converge at tt. Turn off ngspice's transient fallback (`optran 1 1 1 0 1u 0` in the control
+block) so that an operating point that does not converge stops the run, because the fallback
+can leave a level-shifter latch part-way.
+
 ## Sequencer
 
 The sequencer (rtl/sequencer.sv) is synchronous logic on vddl. Its code drives d0 to d5 and

@@ -66,3 +66,61 @@ and channel_code1 and C in tt, slow and fast: every run finished without the not
 transient fallback. The shorting bench, with constant supplies, converges by gmin stepping and
 has no such note either. Figures of the channel benches moved by at most 0.05 % of charge
 (charge_code1 0.14 to 0.19 % at tt); the linearity comparison is in linearity-staircase.md.
+
+## Plain testbench from dc supplies
+
+A testbench with dc supplies from time zero, a plain 5 uA source into iref and the electrode
+on out is how the channel is first tried. Its operating point is the idle channel at whatever
+code the inputs hold, and a sequencer in d_cosim holds code 0 there, since its outputs are low
+before the first event. benches/plain_op.sp takes that point at codes 0, 1, 21 and 63 with
+ngspice's transient fallback turned off (`optran 1 1 1 0 1u 0`), so that a point that does not
+converge stops the run.
+
+Before the fix, on the tree of commit 08a6096 with the drawn cells extracted, codes 1, 21 and
+63 converged by dynamic gmin stepping at tt, slow, fast and the eight crossings of
+benches/crossings.toml, while code 0 failed by every method at slow and at ss_cold_36 (ss,
+3.6 V, -20 C): dynamic gmin, true gmin and source stepping. A copy of the channel bench's deck
+at ss_cold_36 with dc supplies, the plain source and the sequencer failed in the same way, and
+its operating point had every code input at 0 V.
+
+The part without a well-defined dc state was found on copies of the failing deck at tt, where
+code 0 failed once the DAC line carried 0.45 nA (each row one change, code 0):
+
+| Change | Operating point |
+|---|---|
+| none | fails |
+| sink output, source output or shorting switch cut from out | fails |
+| sink_return or source_return removed | fails |
+| the whole sink removed, its input line loaded by 100 kOhm | fails |
+| DAC removed | fails |
+| level shifters replaced by ideal levels | fails |
+| the whole source removed, idac loaded by 100 kOhm | converges |
+| source turnaround amplifier replaced by a fixed gate voltage | fails |
+| source output amplifier replaced by a fixed gate voltage | fails |
+| source input amplifier replaced by a fixed gate voltage | converges |
+
+At code 0 the DAC takes no current from the source's input side, so the loop that regulates
+xin through the input cascode XMinc has no gain, and xin and the gate line pin are held by
+leakage alone. An ideal current out of idac made the point converge at slow from 100 pA up,
+but at tt it failed at 0.45 nA and 2 nA and converged at 0.2, 1, 3 and 5 to 100 nA, so a small
+standing current is not a defined state. A nodeset of every node from a converged point did
+not help either.
+
+The fix is cells/keepalive.sp: a chain of six NMOS switches, one on each inverted bit, closes
+only at code 0, and a long NMOS on vnb then draws about 10 nA out of idac. At code 0 the input
+side then runs at a current that its loop can regulate; at every other code one switch is open.
+`signoff sim signoff/mimsy.toml plain_op --corner tt,slow,fast` and `signoff sim
+benches/crossings.toml plain_op` at the eight crossings converge at every code by dynamic gmin
+stepping. The keep-alive draws 6.7 to 9.5 nA at code 0 over those eleven corners and at most
+25 pA at code 1 (fast), 0.005 % of code 1. With a phase enabled at code 0 the output carries
+20 times the keep-alive, about 0.02 LSB; the sequencer never starts a pulse at code 0. The same
+deck with the sequencer in the loop at ss_cold_36 converges by dynamic gmin stepping.
+
+Out itself has no dc state when the testbench leaves it open while the channel is idle (a
+switch in series with the electrode, open at time zero), because both outputs are disabled
+current sources. With the keep-alive and out open, slow and fast converge at every code, and tt
+converges at code 63 only, out settling at 3.28 V where the source's and the sink's leakages
+meet. A 1 Gohm resistor from out to ret or to ground, or from the sink's node between its two
+output cascodes to ground, makes that point converge. An idle bleed of that size can not be
+drawn from the kit's resistors, and a weaker one would discharge the electrode between pulses,
+so the datasheet asks a testbench for a dc path on out.
