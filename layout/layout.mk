@@ -1,5 +1,5 @@
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := dac sink_core aux_n
+LAYOUT_CELLS := dac sink_core aux_n aux_p
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout

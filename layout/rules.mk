@@ -1,4 +1,4 @@
-RULES_CELLS := dac sink_core aux_n
+RULES_CELLS := dac sink_core aux_n aux_p
 
 # the layout folder exists, so layout must be phony to be remade
 .PHONY: rules layout
