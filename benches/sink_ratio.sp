@@ -2,7 +2,6 @@ mimsy sink, output to input current ratio at full scale and out = vdd/2
 
 .include "$ROOT/cells/bias.sp"
 .include "$ROOT/cells/level_shifter.sp"
-.include "$ROOT/cells/sink_return.sp"
 .include "$ROOT/levels/sink.sp"
 .include "$ROOT/benches/reference.inc"
 .include "$ROOT/benches/drivers.inc"

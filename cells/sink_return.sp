@@ -9,6 +9,4 @@ XMdummy chan nin chan vss sg13_hv_nmos w=1309u l=5.6u ng=68 $ 0.425 of the outpu
 XMon chan cath vss vss sg13_hv_nmos w=20u l=0.45u
 XMoff chan cathb xin vss sg13_hv_nmos w=20u l=0.45u
 
-* wire loads
-XCchan chan vss cparasitic c=50f
 .ends sink_return

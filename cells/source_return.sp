@@ -1,12 +1,10 @@
 .subckt source_return vdd pin xin anod anodb
 
 * the pmos mirror image of sink_return, for the pin line at the anodic edge
-XMdummy chan pin chan vdd sg13_hv_pmos w=1428u l=2.4u ng=34 $ 0.425 of the output device
+XMdummy chan pin chan vdd sg13_hv_pmos w=1428u l=2.4u ng=68 $ 0.425 of the output device, in its 21 um fingers
 
 * channel to vdd while anodic, to the input drain level otherwise
 XMon chan anodb vdd vdd sg13_hv_pmos w=40u l=0.4u
 XMoff chan anod xin vdd sg13_hv_pmos w=40u l=0.4u
 
-* wire loads
-XCchan chan vdd cparasitic c=50f
 .ends source_return

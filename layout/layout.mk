@@ -1,5 +1,5 @@
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := dac sink_core aux_n aux_p
+LAYOUT_CELLS := dac sink_core aux_n aux_p sink_return source_return
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
@@ -18,6 +18,8 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 		|| { cat magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/$*.run/$*.gds || { cat $(LAYOUT_DIR)/$*.run/magic.log; exit 1; }
 	mv $(LAYOUT_DIR)/$*.run/$*.gds $@
+
+$(LAYOUT_DIR)/sink_return.gds $(LAYOUT_DIR)/source_return.gds: layout/return.tcl
 
 # the channel benches simulate the sink core with its fingers joined
 build/extracted/sink_core_merged.spice: $(LAYOUT_DIR)/sink_core.gds layout/merge.py cells/sink_core.sp

@@ -1,0 +1,11 @@
+source [file join [file dirname [info script]] return.tcl]
+
+# sizes; the dummy's fingers are the sink core's output fingers, 19.25 um by 5.6 um
+set sizes {
+    finger_w 19.25 finger_l 5.6 fingers 68 per_row 17
+    on_w 20 on_l 0.45 on_nf 2
+    off_w 20 off_l 0.45 off_nf 2
+}
+
+draw_return sink_return sg13_hv_nmos {vss nin xin cath cathb} $sizes
+quit -noprompt
