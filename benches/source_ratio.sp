@@ -2,7 +2,6 @@ mimsy source, output to input current ratio at full scale and out = vdd/2
 
 .include "$ROOT/cells/bias.sp"
 .include "$ROOT/cells/level_shifter.sp"
-.include "$ROOT/cells/source_core.sp"
 .include "$ROOT/levels/source.sp"
 .include "$ROOT/benches/reference.inc"
 .include "$ROOT/benches/drivers.inc"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["dac", "sink_core", "aux_n", "aux_p", "sink_return", "source_return"]
+CELLS = ["dac", "sink_core", "aux_n", "aux_p", "sink_return", "source_return", "source_core"]
 WIDTH = 1600
 
 # active, poly, n-well, MIM and the metals; implants and markers hide the drawing

@@ -1,9 +1,11 @@
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := dac sink_core aux_n aux_p sink_return source_return
+LAYOUT_CELLS := dac sink_core aux_n aux_p sink_return source_return source_core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+MERGED_CELLS := sink_core source_core
+
 .PHONY: layout
-layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) build/extracted/sink_core_merged.spice
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(MERGED_CELLS:%=build/extracted/%_merged.spice)
 
 # every bench simulates the extracted cells, and signoff extracts them from these files
 test typ corners mc: layout
@@ -21,7 +23,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 
 $(LAYOUT_DIR)/sink_return.gds $(LAYOUT_DIR)/source_return.gds: layout/return.tcl
 
-# the channel benches simulate the sink core with its fingers joined
-build/extracted/sink_core_merged.spice: $(LAYOUT_DIR)/sink_core.gds layout/merge.py cells/sink_core.sp
-	signoff extract signoff/mimsy_core.toml sink_core
-	python3 layout/merge.py build/extracted/sink_core.spice $@
+# the channel benches simulate the sink and source cores with their fingers joined
+build/extracted/%_merged.spice: $(LAYOUT_DIR)/%.gds layout/merge.py cells/%.sp
+	signoff extract signoff/mimsy_core.toml $*
+	python3 layout/merge.py build/extracted/$*.spice $@

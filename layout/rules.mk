@@ -1,4 +1,4 @@
-RULES_CELLS := dac sink_core aux_n aux_p sink_return source_return
+RULES_CELLS := dac sink_core aux_n aux_p sink_return source_return source_core
 
 # the layout folder exists, so layout must be phony to be remade
 .PHONY: rules layout
