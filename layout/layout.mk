@@ -2,7 +2,7 @@ LAYOUT_DIR := build/layout
 LAYOUT_CELLS := dac sink_core aux_n aux_p sink_return source_return source_core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-MERGED_CELLS := sink_core source_core
+MERGED_CELLS := sink_core source_core sink_return source_return
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) $(MERGED_CELLS:%=build/extracted/%_merged.spice)
