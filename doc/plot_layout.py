@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 CELLS = ["dac", "sink_core", "aux_n", "aux_p", "sink_return", "source_return", "source_core"]
-WIDTH = 1600
+SIZE = 1600
 
 # active, poly, n-well, MIM and the metals; implants and markers hide the drawing
 SHOWN = {1, 5, 31, 36, 8, 10, 30, 50, 67, 126}
@@ -27,9 +27,12 @@ def plot(gds, png, properties):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
-    height = max(200, round(WIDTH * box.height() / box.width()))
+    # the longer side is SIZE pixels, so that a tall cell stays small
+    scale = SIZE / max(box.width(), box.height())
+    width = max(200, round(box.width() * scale))
+    height = max(200, round(box.height() * scale))
     view.zoom_box(box)
-    view.save_image_with_options(str(png), WIDTH, height, 0, 0, 0, box, False)
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
 
 
 def main():

@@ -1,0 +1,88 @@
+# Drawn source side and returns
+
+aux_p, sink_return, source_return and source_core are drawn by Magic scripts in layout/, in
+the manner of the sink core and aux_n (layout/draw.tcl holds the shared procedures). Each
+script keeps its sizes in one block at the top, so that a resize of the kick capacitor, the
+enable devices or a return's dummy is an edit of a number there and in the cell's schematic.
+The channel benches simulate all four from their extracted netlists, the source core and
+the returns with their parallel fingers joined by layout/merge.py.
+
+## aux_p
+
+aux_p is the mirror image of aux_n. The PMOS current mirror (XMmr, XMmx) is one row A B B A
+with the tail source XMt (two fingers) beside it, in one n-well tied to vdd along its lower
+edge. The input pair (XMix, XMir, two fingers of 8/1 um each, A B B A) has its body on tail,
+so it sits in an n-well of its own, 2.3 um from the vdd well, with a well tie on its left
+joined to tail. The NMOS cascodes (side by side), the folded-cascode sinks and the level-shift
+sinks (each pair A B B A) are three rows above, with substrate ties between them. The two
+NMOS followers, whose drains are vdd, sit at the upper left on a Metal2 line that reaches
+vdd by its own Metal3 column. The compensation cap_cmim lies under the rows with its bottom
+plate on the vdd tie. The schematic now gives the finger count (ng=2) of every device drawn
+in two fingers.
+
+## Returns
+
+Both returns are drawn by one procedure (layout/return.tcl). The dummy is drawn in the
+fingers of the output device whose charge it returns, with the same width, length and
+orientation: 68 fingers of 19.25/5.6 um in the sink return, 68 fingers of 21/2.4 um in the
+source return, in rows of 17. Every contact is chan, so the rows need no end dummies. Each
+contact comes down to a Metal2 line under its row, the lines meet in a Metal2 collector at
+the left, and the gates leave on the right to the gate-line port. XMon and XMoff sit under
+the dummy with chan on their outer contacts, so their finger counts must be even. Ties run
+between all rows (substrate ties in the sink return, well ties in the source return, which
+lies in one n-well).
+
+## Source core
+
+The mirror is four rows of 46 fingers of 21/2.4 um: a dummy at each end, then 22 drain
+pairs. Each row holds one input pair, one turnaround pair and twenty output pairs, so every
+row carries the 1:1:20 ratio, and the input and turnaround pairs swap sides from row to row
+(drain contacts 14 and 32), which puts the centroid of each device at the array's centre.
+The dummies have gate and both contacts on vdd. The source line and its worked resistance
+are in source-supply-line.md. The drains reach Metal2 only under their own bus: the output
+drains under a Metal3 xout bus in each row, led to a collector at the right, and the input
+and turnaround drains through pads to Metal4 columns joined over Metal5 and led to their
+cascodes at the left.
+
+The input and turnaround cascodes (four fingers of 20/0.5 um each) sit at the left of rows
+0 and 3. The output cascode (40 fingers of 25/0.5 um) sits at the right of the xout
+collector. The enable devices follow it: XMsp and XMoff inside the n-well, then XMsn outside
+it with its own substrate tie and the vss port, and the kick capacitor (18 x 18 um) beyond,
+with its bottom plate on anodb and its top plate on gout.
+
+The schematic gave the output device as 80 fingers of 42 um. A 42 um PMOS finger cannot meet
+the kit's LU.a rule (every part of P+ active in an n-well within 20 um of a well tie): the
+middle of the finger lies 21 um from its ends, and a tie beyond the end adds about 1.4 um.
+The first source return, drawn with 42 um fingers, failed LU.a in drc. The mirror devices are
+therefore drawn in 21 um fingers, and the schematics carry the counts that are drawn
+(XMout ng=160, XMin and XMturn ng=8, the cascodes ng=4, the source return's dummy ng=68).
+Total widths, lengths and areas are unchanged.
+
+## Joined fingers
+
+Magic extracts the source core as 237 MOS instances and each return as 72. layout/merge.py
+joins them as it joins the sink core (sink-joined-fingers.md): 10 devices in the source core
+(the dummies among them) and 3 in each return. layout/layout.mk writes
+build/extracted/CELL_merged.spice for each cell in MERGED_CELLS, and signoff/mimsy.toml names
+those files. The single length and width draw of a joined device makes the balance row read
+worse than the fingers would, never better.
+
+## Figures
+
+Sign-off of the drawn cells, `signoff run signoff/mimsy_core.toml -j 1` on the tree of
+commit 7aa6df3, ended in SIGNOFF PASS: drc, lvs and pex pass on all seven cells, and every
+cell's own row is met at tt, slow and fast.
+
+| Cell | Area | Wiring capacitance | Row | Worst of three corners | Limit |
+|---|---|---|---|---|---|
+| aux_p | 2143 um2 | 69.6 fF | aux_p_gain, open-loop dc gain | 59.31 dB (fast) | at least 40 dB |
+| sink_return | 11456 um2 | 904.8 fF | sink_return_settle | 6.67 ns (fast) | at most 10 ns |
+| source_return | 6790 um2 | 514.1 fF | source_return_settle | 5.61 ns (slow) | at most 10 ns |
+| source_core | 22500 um2 | 2168.9 fF | source_ratio, output over input current | 20.0004 (tt) | 19.9 to 20.1 |
+
+A return's settle time runs from its enable's mid-swing until the dummy's channel is within
+10 % of its 0.25 V step to the rail. Its limit is a tenth of the 100 ns in which a phase must
+settle within 5 %. layout/rules.py on the new GDS (`make rules`) finds no wide-line spacing
+violation, and the farthest N+ area from a substrate tie lies 6.56 um away in aux_p,
+11.35 um in sink_return and 7.73 um in source_core (source_return has no N+ area in the
+substrate).
