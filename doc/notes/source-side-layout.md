@@ -86,3 +86,21 @@ settle within 5 %. layout/rules.py on the new GDS (`make rules`) finds no wide-l
 violation, and the farthest N+ area from a substrate tie lies 6.56 um away in aux_p,
 11.35 um in sink_return and 7.73 um in source_core (source_return has no N+ area in the
 substrate).
+
+## Channel benches on the drawn source side
+
+With all seven drawn cells extracted (the source core and the returns joined), single runs
+at tt on the tree of commit 4033bf8 (`signoff sim signoff/mimsy.toml BENCH --corner tt`,
+balance with `--samples 0`) gave:
+
+| Row | Figure at tt | Limit |
+|---|---|---|
+| charge_typ, charge | 0.0541 % | at most 3 % |
+| phase_imbalance | 0.00046 % | at most 0.2 % |
+| source_flatness | 0.0014 % | at most 0.5 % |
+| balance, nominal sample only | 0.00077 % | at most 2 % over 30 samples |
+| phase_margin, least of all loops (sink input, code 1) | 56.38 deg | at least 50 deg |
+
+The source loops have at least 70.12 deg (input loop, code 1), the turnaround 71.25 deg and
+the source output 86.15 deg. The channel bench took 69 s of user CPU. The balance row over
+30 samples and the other corners were not run here.
