@@ -18,4 +18,22 @@ xsink vdd vss turn out cath cathb vrn vcs vpb vnb vcpa sink
 xshort vss vdd short shortb out ret shorting_switch
 
 XCout out vss cparasitic c=200f
+
+* steering gate loads
+* The code lines carry only the dac switch gates (20 to 60 fF), and without a load a Newton
+* iterate across a code edge runs them to tens of volts, so the transient stops in nan
+* (doc/notes/linearity-staircase.md). Placed last so that every other device keeps its
+* mismatch draw.
+XCc0 c0 vss cap_cmim w=26u l=26u $ 1 pF
+XCc0b c0b vss cap_cmim w=26u l=26u
+XCc1 c1 vss cap_cmim w=26u l=26u
+XCc1b c1b vss cap_cmim w=26u l=26u
+XCc2 c2 vss cap_cmim w=26u l=26u
+XCc2b c2b vss cap_cmim w=26u l=26u
+XCc3 c3 vss cap_cmim w=26u l=26u
+XCc3b c3b vss cap_cmim w=26u l=26u
+XCc4 c4 vss cap_cmim w=26u l=26u
+XCc4b c4b vss cap_cmim w=26u l=26u
+XCc5 c5 vss cap_cmim w=26u l=26u
+XCc5b c5b vss cap_cmim w=26u l=26u
 .ends mimsy
