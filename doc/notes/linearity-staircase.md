@@ -96,6 +96,25 @@ the difference at fast.
 
 ## Mismatch samples
 
+With the 1 pF loads on the code lines, `signoff sim signoff/mimsy.toml linearity --corner
+tt,slow,fast -j 3` on commit 75102dd, summed by `python3 doc/mismatch_table.py`
+(61.7 CPU minutes of user time for the 90 runs, 41 CPU s a sample, signoff's own work
+included, on a machine shared with two other jobs):
+
+| Corner | Samples run | DNL worst (sample) | DNL mean, sigma | INL worst (sample) | INL mean, sigma | settle_lsb worst |
+|---|---|---|---|---|---|---|
+| tt | 30 of 30 | 0.148 (15) | 0.064, 0.029 | 0.130 (3) | 0.070, 0.021 | 0.0005 |
+| slow | 30 of 30 | 0.156 (15) | 0.067, 0.031 | 0.132 (3) | 0.076, 0.023 | 0.0003 |
+| fast | 30 of 30 | 0.135 (15) | 0.060, 0.027 | 0.142 (3) | 0.065, 0.022 | 0.0007 |
+
+Every run ends without an ngspice error. The loads are placed last, so every sample keeps its
+draw: slow sample 2 and fast samples 1 and 2, run on commit 08a6096 before the change, moved
+by at most 8e-7 LSB, and the worst samples and the figures of the 83 runs that ran before
+agree with the table below. The six slow samples that had stopped give DNL of 0.032 to 0.122
+LSB and INL of 0.042 to 0.087 LSB, and fast sample 28 gives 0.034 LSB of DNL and 0.046 LSB of INL.
+
+The tables below are from before that change.
+
 The `signoff run signoff/mimsy.toml` of `.ci/run` on commit 1eb7ecb (the power-up bench, the
 sink core's fingers joined), summed by `python3 doc/mismatch_table.py`:
 
@@ -126,14 +145,73 @@ draws one length and width for each joined device where it drew one for each fin
 
 ## Stopped samples
 
-Every stop falls within a few ns after a code edge, in either phase's staircase, and the
-message names node irefa. With `set ngdebug` ngspice reports "non-convergence, node irefa is
-nan" from the first failed attempt on, and after the stop every device's operating point reads
-nan. One Newton solve across the switching of the drivers, level shifters and dac switches
-ends in nan, and ngspice retries the step from that iterate: it does not restore the last
-accepted solution, and the PSP devices (OSDI) evaluate at the previous iterate, with no
-predictor. Every retry fails until the step is below its minimum. The node named is only the
-first one that the convergence test reads.
+Seven of the 90 runs (slow samples 1, 23, 24, 26, 27 and 30, fast sample 28) used to stop
+with "timestep too small" a few ns after a code edge. The stop was a Newton solve that ran the
+six code lines between the level shifters and the dac (c0 to c5, c0b to c5b) to tens of
+volts, and on to nan, on the step that takes the latches' flip. Each line carried only the
+gates of its two steering switches (about 20 to 60 fF), and the PSP models run through OSDI
+with no limiting of the Newton update, so the first iterate on such a line is the current
+error over a conductance of C/h and a few output conductances, which on a step of 0.5 to
+1.3 ns is tens of volts. The wild iterate then spreads through the switches into the dac's
+cascode drains, idac and the bias, and the message names only the first node in nan (irefa,
+xbias.pm_s). ngspice retries from the nan iterate, so every retry fails.
+
+The fix is a 1 pF cap_cmim from each code line to vss in levels/mimsy.sp, placed after every
+other instance of the level so that every device keeps its mismatch draw. The enables are
+untouched (the level shifter cell is unchanged), so their edges do not move. The code changes
+only between pulses, so the slower gate edges of the steering switches (the shifters' output
+inverters were sized for about 1 pF) cost nothing in a pulse. The caps take 12 x 26 um x 26 um.
+
+### Bisection
+
+Each step below ran on a copy of the run folder of slow sample 1 from
+`signoff sim signoff/mimsy.toml linearity --corner slow --samples 2` on commit 08a6096 (the
+sample number is the `.option seed`, and does not depend on the number of samples asked for).
+The copy runs the cathodic staircase alone, which stops at the same time as the whole deck.
+Other samples are the same copy with another seed. Blocks were replaced in the copy only, with
+their instances kept and their outputs on open nodes, so that every device keeps its mismatch
+draw (the dac's current at code 63 agrees with the deck's to 1e-9).
+
+| Step | Change in the copy | Result |
+|---|---|---|
+| 1 | none, seeds 1, 23, 24, 26 and 30 | stop at 2.80778, 0.772897, 0.22082, 1.95807 and 1.15191 ms as in CI; seed 27 stops in its anodic staircase only |
+| 2 | none, seeds 1 to 30 | 5 of 30 stop (1, 23, 24, 26, 30) |
+| 3 | bias lines and iref from ideal sources | seed 1 runs |
+| 4 | idac held by an ideal source, the source's input fed 100 uA | seed 1 stops at 3.71305 ms (code 2 to 1), naming xbias.pm_s |
+| 5 | the six code shifters off the dac, its gates driven by ideal complementary edges through 500 ohm and 1 pF | 1 of 30 stops (seed 5, 0.130241 ms) |
+| 6 | as 5, the rising edge 0.3 to 0.7 ns ahead of the falling one (break before make, as the shifter does) | seed 1 runs |
+| 7 | as 5, the falling edge ahead (make before break) | seed 1 runs |
+| 8 | shifter outputs taken as buffers of the latch nodes, so that the falling edge leads (make before break, 4 more devices a shifter, so new draws) | 3 of 30 stop (1 and 2 at 0.403091 ms, 21 at 1.15191 ms) |
+| 9 | 1 pF from each steering node sN to vdd | 1 of 5 stops (seed 24 at 1.15191 ms) |
+| 10 | junctions of the dac's switches removed (as = ad = 0) | 2 of 5 stop, at other edges |
+| 11 | junctions of the shifters' devices removed | 2 of 5 stop, at other edges |
+| 12 | 5 kohm between each shifter output and its code line | 4 of 30 stop (1, 8, 24, 27) |
+| 13 | 250 fF from each code line to ground | 1 of 15 stops (seed 1, 3.04905 ms) |
+| 14 | 1 pF from each code line to ground | 0 of 30 stop in the cathodic staircase, 0 of 15 in the anodic |
+
+Steps 1 to 7 place the stop in the shifters' drive of the dac: the bias and the source's input
+side can be replaced and the stop stays (step 4), while ideal drive of the dac's gates removes
+it whatever the order of the two edges. The lead of the rising edge is there: at 2.80778 ms
+c0 rises from 0.02 to 2.83 V on one 0.6 ns step while c0b is still at 3.0 V, both switches of
+bit 0 are off, and s0 is kicked to 3.45 V, 0.45 V above vdd. Every edge that turns a bit on
+does the same (bits 0 to 4 rise 0.37 to 0.45 V above vdd, bit 5 by 2 mV). But make before
+break in the shifter (step 8) leaves the stops, so the floating node is not the cause.
+
+To find the node, the kit's PSP 103 source was compiled with OpenVAF (generic target) with
+one added print of any evaluation whose terminal voltages exceed 30 V, and loaded in place of
+the kit's psp103.osdi in the copy only. Every code edge gives such iterates (the most, 5210,
+at 2.80778 ms in sample 1), and on the stopping step of sample 24 (0.22082 ms) the first ones
+are c0 at -45 V (the gate of bit 0's off switch and the output of xls0's inverter) and s0, then
+c0 at -46 kV. In the make-before-break shifter of step 8, the first are c0b to c2b and idac.
+The node that runs away is the code line. The print changes the numerics (sample 1 ran through
+with a second form of it), so it served to name nodes only.
+
+Steps 12 to 14 settle it: a resistor between the shifter and the line leaves the stops, a
+capacitance on the line removes them once it is near the 1 pF that the output inverters were
+sized for. The same mechanism as the bias start (operating-point-convergence.md), which 1 pF on
+the reference line removed.
+
+### Step control and solver changes
 
 The changes below were each run on the samples that stopped, or on all 30, on commit 89d17ea.
 None gave every sample at every corner:
@@ -179,7 +257,7 @@ deck with the longest step set to 10 us or 5 us in place of 20 us stopped at tha
 
 The figures of the samples that ran do not depend on these choices: with 20 ps edges and first
 order they moved by at most 0.00003 LSB at slow and fast. The bench keeps 2 ns edges and
-second order, the best record of the table, and the stops stay open.
+second order.
 
 ## Failures met on the way
 
