@@ -1,14 +1,19 @@
-.subckt keepalive vdd vss vnb idac c0b c1b c2b c3b c4b c5b
+.subckt keepalive vdd vss vpb vnb idac c0 c1 c2 c3 c4 c5
 
 * at code 0 the dac takes no current, and the regulated input side of the source has no dc
 * state but that of its leakage, so the operating point of a bench with dc supplies can fail.
-* every bit off closes the series chain, and about 10 nA then flows out of idac; at any other
-* code one switch is open and the chain carries leakage only
-XMk0 idac c0b k0 vss sg13_hv_nmos w=1u l=0.45u
-XMk1 k0 c1b k1 vss sg13_hv_nmos w=1u l=0.45u
-XMk2 k1 c2b k2 vss sg13_hv_nmos w=1u l=0.45u
-XMk3 k2 c3b k3 vss sg13_hv_nmos w=1u l=0.45u
-XMk4 k3 c4b k4 vss sg13_hv_nmos w=1u l=0.45u
-XMk5 k4 c5b k5 vss sg13_hv_nmos w=1u l=0.45u
-XMks k5 vnb vss vss sg13_hv_nmos w=0.3u l=60u $ 10 nA, a two-hundredth of the 1u/2u unit on vnb
+* about 10 nA is drawn out of idac at code 0 only
+
+* code 0 detect, a ratioed nor so that no node of it is left floating between off devices
+XMz zero vpb vdd vdd sg13_hv_pmos w=1u l=10u $ 0.1 uA load, a tenth of the 2u/2u unit
+XMz0 zero c0 vss vss sg13_hv_nmos w=1u l=0.45u
+XMz1 zero c1 vss vss sg13_hv_nmos w=1u l=0.45u
+XMz2 zero c2 vss vss sg13_hv_nmos w=1u l=0.45u
+XMz3 zero c3 vss vss sg13_hv_nmos w=1u l=0.45u
+XMz4 zero c4 vss vss sg13_hv_nmos w=1u l=0.45u
+XMz5 zero c5 vss vss sg13_hv_nmos w=1u l=0.45u
+
+* keep-alive current, switched to idac at code 0 and held at vss otherwise
+XMks keep vnb vss vss sg13_hv_nmos w=0.3u l=60u $ 10 nA, a two-hundredth of the 1u/2u unit on vnb
+XMkon idac zero keep vss sg13_hv_nmos w=1u l=0.45u
 .ends keepalive

@@ -13,7 +13,7 @@ xlsanod vdd vddl vss anodic anod anodb vnb vpb level_shifter
 xlsshort vdd vddl vss shorting short shortb vnb vpb level_shifter
 
 xdac vdd vss iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
-xkeep vdd vss vnb idac c0b c1b c2b c3b c4b c5b keepalive
+xkeep vdd vss vpb vnb idac c0 c1 c2 c3 c4 c5 keepalive
 xsource vdd vss idac out turn anod anodb vrp vpb vnb vcna source
 xsink vdd vss turn out cath cathb vrn vcs vpb vnb vcpa sink
 xshort vss vdd short shortb out ret shorting_switch
