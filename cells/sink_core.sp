@@ -16,7 +16,10 @@ XMsn gamp cath gout vss sg13_hv_nmos w=10u l=0.45u ng=2
 XMsp gamp cathb gout vdd sg13_hv_pmos w=20u l=0.4u ng=2
 XMoff gout cathb vss vss sg13_hv_nmos w=4u l=0.45u
 
-* enable edge charge, so the phase starts within about 15 ns
-* the amplifier slews the gate at about 2 V/us, so the kick lifts it to its on level instead
-XCkick gout cath cap_cmim w=34u l=34u $ 1.74 pF
+* enable edge charge: the amplifier slews gout at about 2 V/us, so the enable lifts gout and
+* xout to their on levels instead. xout's kick gives the output device the charge that it
+* takes as its drain leaves vss, which would otherwise be drawn from out through the
+* cascodes within a few ns, a spike of 70 % at the electrode
+XCkick gout cath cap_cmim w=15u l=15u $ 0.34 pF, with the amplifier's 0.25 pF from its rail gout lands near 1.1 V
+XCdrain xout cath cap_cmim w=48u l=22.5u $ 1.6 pF, drawn as two plates
 .ends sink_core

@@ -1,7 +1,7 @@
 .subckt source_return vdd pin xin anod anodb
 
 * the pmos mirror image of sink_return, for the pin line at the anodic edge
-XMdummy chan pin chan vdd sg13_hv_pmos w=1428u l=2.4u ng=34 $ 0.425 of the output device
+XMdummy chan pin chan vdd sg13_hv_pmos w=1300u l=2.4u ng=34 $ 0.39 of the output device
 
 * channel to vdd while anodic, to the input drain level otherwise
 XMon chan anodb vdd vdd sg13_hv_pmos w=40u l=0.4u

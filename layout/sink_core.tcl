@@ -70,7 +70,10 @@ set split_cascode [kit sg13_hv_nmos w 25 l 0.5 nf 40 topc 1 botc 0 viasrc 0 viad
 set enable_n [kit sg13_hv_nmos w 5 l 0.45 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set enable_p [kit sg13_hv_pmos w 10 l 0.4 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set off [kit sg13_hv_nmos w 4 l 0.45 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set kick [kit cap_cmim w 17 l 17 nx 2 ny 2]
+set kick_size 7.5
+set kick [kit cap_cmim w $kick_size l $kick_size nx 2 ny 2]
+set drain_kick_width 24
+set drain_kick [kit cap_cmim w $drain_kick_width l 22.5 nx 2 ny 1]
 set top_stack [kit via metalbot metal4 metaltop metal6 nxcuts 2 nycuts 2]
 
 load sink_core
@@ -260,22 +263,39 @@ tap hvnsc hvnsd [expr {$well_left + 0.85}] $ntap_y [expr {$well_right - 0.85}] [
 pin vdd m1 [expr {$well_left + 0.8}] [expr {$ntap_y - 0.05}] [expr {$well_left + 1.6}] [expr {$ntap_y + 0.21}]
 
 # kick capacitor: bottom plate cath, top plate gout
-set kick_x [expr {$well_right + 3.0 + 18.5}]
+set kick_x [expr {$well_right + 4.5 + $kick_size}]
 set kick_y 10.0
 put $kick kick $kick_x $kick_y
-join_columns $kick_x $kick_y 17
+join_columns $kick_x $kick_y $kick_size
 via 1 $sn_x [expr {$sn_top + 0.37}]
 via 2 $sn_x [expr {$sn_top + 0.37}]
 via 3 $sn_x [expr {$sn_top + 0.37}]
 via 4 $sn_x [expr {$sn_top + 0.37}]
-wire m5 [expr {$sn_x - 0.3}] [expr {$sn_top + 0.07}] [expr {$kick_x - 17.0}] [expr {$sn_top + 1.07}]
+wire m5 [expr {$sn_x - 0.3}] [expr {$sn_top + 0.07}] [expr {$kick_x - $kick_size}] [expr {$sn_top + 1.07}]
 
 set stack_x [expr {$well_right + 1.2}]
 wire m2 [expr {[contact $sp_x 0.4 2 1] - 0.2}] [expr {$line_gout - 0.15}] $stack_x [expr {$line_gout + 0.15}]
 via 2 $stack_x $line_gout
 via 3 $stack_x $line_gout
 put $top_stack kick_stack $stack_x $line_gout
-wire m6 [expr {$stack_x - 1.2}] [expr {$line_gout - 1.2}] [expr {$kick_x - 9.0}] [expr {$line_gout + 1.2}]
+wire m6 [expr {$stack_x - 1.2}] [expr {$line_gout - 1.2}] [expr {$kick_x - $kick_size / 2.0 - 0.5}] [expr {$line_gout + 1.2}]
+
+# drain kick right of the kick, its two plates joined across the gap: bottom plate cath,
+# from the kick's lower row on metal5; top plate xout, from the top of the xout collector
+# over metal6
+set drain_x [expr {$kick_x + $kick_size + 6.0 + $drain_kick_width}]
+set drain_y $kick_y
+put $drain_kick drain_kick $drain_x $drain_y
+wire m5 [expr {$drain_x - 1.0}] [expr {$drain_y - 2.0}] [expr {$drain_x + 1.0}] [expr {$drain_y + 2.0}]
+wire m6 [expr {$drain_x - 3.0}] [expr {$drain_y - 1.0}] [expr {$drain_x + 3.0}] [expr {$drain_y + 1.0}]
+set row_low [expr {$kick_y - $kick_size / 2.0 - 0.9}]
+wire m5 [expr {$kick_x + $kick_size}] [expr {$row_low - 1.0}] [expr {$drain_x - $drain_kick_width}] [expr {$row_low + 1.0}]
+set xout_x [expr {($xout_left + $xout_right) / 2.0}]
+set xout_y [expr {3 * $row_pitch + 2.0}]
+via 3 $xout_x $xout_y
+put $top_stack xout_stack $xout_x $xout_y
+wire m6 [expr {$xout_x - 1.2}] [expr {$xout_y - 1.2}] [expr {$drain_x + 1.2}] [expr {$xout_y + 1.2}]
+wire m6 [expr {$drain_x - 1.2}] $drain_y [expr {$drain_x + 1.2}] [expr {$xout_y + 1.2}]
 
 select top cell
 gds write sink_core.gds

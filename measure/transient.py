@@ -9,6 +9,10 @@ from measure.table import MeasureError, read_rows
 
 UNIT_CURRENT = 10e-6
 TAIL = 1e-6
+TURN_ON = 1e-6
+SETTLE = 100e-9
+EDGE_SPAN = 10e-9
+EDGE_STEP = 1e-9
 
 
 def read_table(path, columns):
@@ -152,6 +156,48 @@ def channel(table, code):
     }
 
 
+def turn_on(time, current, window, sign, name):
+    """Peak of a phase's first microsecond over its settled current, and its largest error from
+    SETTLE after the edge to the phase's end, both in percent. The settled current is the mean
+    over the phase's second half."""
+    rise, fall = window
+    if fall - rise < 2 * TURN_ON:
+        raise MeasureError(f"{name}: phase shorter than {2 * TURN_ON * 1e6:g} us")
+
+    # a spike of about 10 ns must fall on several points
+    edge = [rise] + [t for t in time if rise < t < rise + EDGE_SPAN] + [rise + EDGE_SPAN]
+    step = max(later - earlier for earlier, later in zip(edge, edge[1:]))
+    if step > EDGE_STEP:
+        raise MeasureError(f"{name}: a step of {step * 1e9:.3g} ns within {EDGE_SPAN * 1e9:g} ns "
+                           "of the edge is too coarse for the turn-on")
+
+    settled = sign * average(time, current, (rise + fall) / 2, fall)
+    if settled <= 0:
+        raise MeasureError(f"{name}: settled current {settled:.4g} A is not positive")
+    early = [sign * value for t, value in zip(time, current) if rise < t <= rise + TURN_ON]
+    peak = max([sign * sample(time, current, rise)] + early)
+    late = [abs(sign * value - settled) for t, value in zip(time, current)
+            if rise + SETTLE < t < fall]
+    late.append(abs(sign * sample(time, current, rise + SETTLE) - settled))
+    return (peak / settled - 1) * 100, max(late) / settled * 100, settled
+
+
+def turn_on_figures(table):
+    """Turn-on peak of the worse phase, with each phase's peak, settled current and error from
+    100 ns on."""
+    time = table["time"]
+    current = table["i(vel)"]
+    figures = {}
+    for phase, sign in (("cathodic", -1), ("anodic", 1)):
+        window = one_window(time, table[f"v({phase})"], phase)
+        peak, settle, settled = turn_on(time, current, window, sign, phase)
+        figures[f"{phase}_peak_pct"] = peak
+        figures[f"{phase}_settled_ua"] = settled * 1e6
+        figures[f"{phase}_settle_100ns_pct"] = settle
+    figures["turn_on_peak_pct"] = max(figures["cathodic_peak_pct"], figures["anodic_peak_pct"])
+    return figures
+
+
 def supply(table):
     """Supply current of each phase, output current excluded, over the phase's second half."""
     time = table["time"]
@@ -224,6 +270,7 @@ def main(argv=None):
         table = read_table(os.path.join(args.dir, f"{args.bench}.txt"), COLUMNS[args.bench])
         if args.bench == "channel":
             figures = channel(table, args.code)
+            figures.update(turn_on_figures(table))
         elif args.bench == "startup":
             figures = startup(table, args.code)
         else:

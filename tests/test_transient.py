@@ -9,6 +9,7 @@ from measure import transient
 
 STEP = 0.1e-6
 EDGE = 10e-9
+FINE = 0.5e-9
 CATHODIC = (10e-6, 60e-6)
 ANODIC = (70e-6, 120e-6)
 
@@ -25,16 +26,19 @@ def level(t, window, high=1.2):
 
 
 def pulse(cathodic_current=-630e-6, anodic_current=630e-6, idle=150e-6, cathodic=CATHODIC,
-          anodic=ANODIC, end=150e-6, shorting=None, discharge=0.0):
+          anodic=ANODIC, end=150e-6, shorting=None, discharge=0.0, spikes=(), fine=True):
     times = []
     t = 0.0
     while t <= end + 1e-12:
         times.append(t)
         t += STEP
-    # edges fall between points, so place a point on each edge corner
+    # edges fall between points, so place a point on each edge corner, and 0.5 ns steps for
+    # 50 ns after each corner as the simulator takes near an edge
     for window in (cathodic, anodic) + ((shorting,) if shorting else ()):
         for corner in window:
             times += [corner, corner + EDGE]
+            if fine:
+                times += [corner + n * FINE for n in range(1, 100)]
     times = sorted(set(round(t, 12) for t in times))
 
     rows = []
@@ -46,6 +50,9 @@ def pulse(cathodic_current=-630e-6, anodic_current=630e-6, idle=150e-6, cathodic
         vdd = -(quiescent + max(out, 0.0))
         if enable_s > 0.6:
             out = discharge
+        for start, width, extra in spikes:
+            if start <= t < start + width:
+                out += extra
         rows.append([t, enable_c, enable_a, enable_s, out, vdd, -1e-9, 5e-6, 1.65])
     return rows
 
@@ -158,6 +165,85 @@ class ChannelTest(unittest.TestCase):
     def test_enable_left_asserted(self):
         with self.assertRaises(transient.MeasureError):
             self.figures(pulse(anodic=(70e-6, 200e-6)))
+
+
+class TurnOnTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = Folder()
+        self.addCleanup(self.folder.folder.cleanup)
+
+    def figures(self, rows):
+        self.folder.write("channel.txt", rows)
+        return transient.turn_on_figures(self.folder.table("channel.txt",
+                                                           transient.COLUMNS["channel"]))
+
+    def test_clean_phases(self):
+        figures = self.figures(pulse())
+        self.assertAlmostEqual(figures["turn_on_peak_pct"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["cathodic_settled_ua"], 630.0, delta=0.01)
+        self.assertAlmostEqual(figures["anodic_settled_ua"], 630.0, delta=0.01)
+        self.assertLess(figures["cathodic_settle_100ns_pct"], 0.01)
+
+    def test_cathodic_spike(self):
+        # 1000 uA for 10 ns, 5 ns after the enable starts to rise, as in DR-18
+        spike = (CATHODIC[0] + 5e-9, 10e-9, -370e-6)
+        figures = self.figures(pulse(spikes=[spike]))
+        self.assertAlmostEqual(figures["cathodic_peak_pct"], 58.73, delta=0.05)
+        self.assertAlmostEqual(figures["anodic_peak_pct"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["turn_on_peak_pct"], 58.73, delta=0.05)
+        self.assertLess(figures["cathodic_settle_100ns_pct"], 0.01)
+
+    def test_worse_phase_either_order(self):
+        cathodic = (CATHODIC[0] + 5e-9, 10e-9, -126e-6)
+        anodic = (ANODIC[0] + 5e-9, 10e-9, 63e-6)
+        figures = self.figures(pulse(spikes=[cathodic, anodic]))
+        self.assertAlmostEqual(figures["turn_on_peak_pct"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["anodic_peak_pct"], 10.0, delta=0.05)
+        cathodic = (CATHODIC[0] + 5e-9, 10e-9, -63e-6)
+        anodic = (ANODIC[0] + 5e-9, 10e-9, 126e-6)
+        figures = self.figures(pulse(spikes=[cathodic, anodic]))
+        self.assertAlmostEqual(figures["turn_on_peak_pct"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["cathodic_peak_pct"], 10.0, delta=0.05)
+
+    def test_factor_of_two(self):
+        spike = (ANODIC[0] + 5e-9, 10e-9, 630e-6)
+        self.assertAlmostEqual(self.figures(pulse(spikes=[spike]))["anodic_peak_pct"], 100.0,
+                               delta=0.1)
+
+    def test_dip_is_not_a_peak(self):
+        spike = (CATHODIC[0] + 5e-9, 10e-9, 315e-6)
+        figures = self.figures(pulse(spikes=[spike]))
+        self.assertAlmostEqual(figures["cathodic_peak_pct"], 0.0, delta=0.01)
+
+    def test_peak_after_the_first_microsecond_not_counted(self):
+        spike = (CATHODIC[0] + 2e-6, 0.2e-6, -315e-6)
+        figures = self.figures(pulse(spikes=[spike]))
+        self.assertAlmostEqual(figures["cathodic_peak_pct"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["cathodic_settle_100ns_pct"], 50.0, delta=0.1)
+
+    def test_settling_from_100_ns(self):
+        # 6 % low until 250 ns after the enable, then settled
+        low = (CATHODIC[0], 250e-9, 37.8e-6)
+        figures = self.figures(pulse(spikes=[low]))
+        self.assertAlmostEqual(figures["cathodic_settle_100ns_pct"], 6.0, delta=0.05)
+        early = (ANODIC[0], 90e-9, -37.8e-6)
+        figures = self.figures(pulse(spikes=[early]))
+        self.assertLess(figures["anodic_settle_100ns_pct"], 0.01)
+
+    def test_coarse_record_fails(self):
+        with self.assertRaises(transient.MeasureError):
+            self.figures(pulse(fine=False))
+
+    def test_wrong_sign_fails(self):
+        with self.assertRaises(transient.MeasureError):
+            self.figures(pulse(cathodic_current=630e-6))
+
+    def test_missing_phase_fails(self):
+        rows = pulse()
+        for row in rows:
+            row[1] = 0.0
+        with self.assertRaises(transient.MeasureError):
+            self.figures(rows)
 
 
 class SupplyTest(unittest.TestCase):
@@ -295,6 +381,19 @@ class InputTest(unittest.TestCase):
     def test_good_run(self):
         self.folder.write("channel.txt", pulse())
         self.assertEqual(self.run_main(), 0)
+
+    def test_coarse_run_fails(self):
+        self.folder.write("channel.txt", pulse(fine=False))
+        self.assertEqual(self.run_main(), 1)
+
+    def test_good_run_prints_the_turn_on(self):
+        self.folder.write("channel.txt", pulse(spikes=[(ANODIC[0] + 5e-9, 10e-9, 63e-6)]))
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(transient.main(["channel", "--dir", self.folder.path]), 0)
+        lines = dict(line.split(" = ") for line in printed.getvalue().splitlines())
+        self.assertAlmostEqual(float(lines["turn_on_peak_pct"]), 10.0, delta=0.05)
+        self.assertIn("phase_imbalance_pct", lines)
 
 
 if __name__ == "__main__":
