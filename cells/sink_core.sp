@@ -20,6 +20,6 @@ XMoff gout cathb vss vss sg13_hv_nmos w=4u l=0.45u
 * xout to their on levels instead. xout's kick gives the output device the charge that it
 * takes as its drain leaves vss, which would otherwise be drawn from out through the
 * cascodes within a few ns, a spike of 70 % at the electrode
-XCkick gout cath cap_cmim w=15u l=15u $ 0.34 pF, with the amplifier's 0.25 pF from its rail gout lands near 1.1 V
-XCdrain xout cath cap_cmim w=48u l=22.5u $ 1.6 pF, drawn as two plates
+XCkick gout cath cap_cmim w=17u l=17u $ 0.44 pF; with the amplifier's 0.25 pF from its rail, gout lands near its on level
+XCdrain xout cath cap_cmim w=58u l=22.5u $ 1.96 pF, drawn as two plates
 .ends sink_core

@@ -19,7 +19,7 @@ XMoff gout anod vdd vdd sg13_hv_pmos w=8u l=0.4u
 
 * enable edge charge, as in the sink
 XCkick gout anodb cap_cmim w=16u l=16u $ 0.39 pF
-XCdrain xout anodb cap_cmim w=22u l=22u $ 0.73 pF
+XCdrain xout anodb cap_cmim w=24u l=24u $ 0.86 pF
 
 * wire loads
 XCpin pin vdd cparasitic c=100f

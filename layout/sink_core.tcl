@@ -70,9 +70,9 @@ set split_cascode [kit sg13_hv_nmos w 25 l 0.5 nf 40 topc 1 botc 0 viasrc 0 viad
 set enable_n [kit sg13_hv_nmos w 5 l 0.45 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set enable_p [kit sg13_hv_pmos w 10 l 0.4 nf 2 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set off [kit sg13_hv_nmos w 4 l 0.45 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set kick_size 7.5
+set kick_size 8.5
 set kick [kit cap_cmim w $kick_size l $kick_size nx 2 ny 2]
-set drain_kick_width 24
+set drain_kick_width 29
 set drain_kick [kit cap_cmim w $drain_kick_width l 22.5 nx 2 ny 1]
 set top_stack [kit via metalbot metal4 metaltop metal6 nxcuts 2 nycuts 2]
 
