@@ -41,7 +41,7 @@ option numdgt=9
 * numbers the devices afresh, so a new layout renumbers them, and a --schematic run needs
 * xmouts and xmoutc instead
 set outs = ( x2 )
-set outc = ( x26 )
+set outc = ( x28 )
 set device = ".nsg13_hv_nmos[ibe]"
 save v(out) i(vout)
 foreach finger $outs $outc
