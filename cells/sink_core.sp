@@ -16,10 +16,9 @@ XMsn gamp cath gout vss sg13_hv_nmos w=10u l=0.45u ng=2
 XMsp gamp cathb gout vdd sg13_hv_pmos w=20u l=0.4u ng=2
 XMoff gout cathb vss vss sg13_hv_nmos w=4u l=0.45u
 
-* enable edge charge: the amplifier slews gout at about 2 V/us, so the enable lifts gout and
-* xout to their on levels instead. xout's kick gives the output device the charge that it
-* takes as its drain leaves vss, which would otherwise be drawn from out through the
-* cascodes within a few ns, a spike of 70 % at the electrode
-XCkick gout cath cap_cmim w=17u l=17u $ 0.44 pF; with the amplifier's 0.25 pF from its rail, gout lands near its on level
+* enable edge charge: the amplifier slews gout at about 2 V/us, so the enable edge lifts gout
+* and xout to their on levels. Without xout's kick the output device's drain charge is drawn
+* from out through the cascodes within a few ns, a 70 % spike at the electrode.
+XCkick gout cath cap_cmim w=17u l=17u $ 0.44 pF, gout lands near its on level with the amplifier's 0.25 pF from its rail
 XCdrain xout cath cap_cmim w=58u l=22.5u $ 1.96 pF, drawn as two plates
 .ends sink_core

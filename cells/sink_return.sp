@@ -1,9 +1,9 @@
 .subckt sink_return vss nin xin cath cathb
 
 * the output device gives the nin line part of its channel charge as its drain leaves vss at
-* the cathodic edge, a 60 % overshoot at full scale; this device takes the same charge back
-* as its channel drops from the drain level to vss, in proportion at every code
-XMdummy chan nin chan vss sg13_hv_nmos w=1100u l=5.6u ng=68 $ 0.36 of the output device, the share of its charge that leaves with the drain
+* the cathodic edge; this device takes the same charge back as its channel drops from the
+* input drain level to vss, in proportion at every code
+XMdummy chan nin chan vss sg13_hv_nmos w=1100u l=5.6u ng=68 $ 0.36 of the output device, the share of its charge that the line gets with xout kicked to its level
 
 * channel to vss while cathodic, to the input drain level otherwise
 XMon chan cath vss vss sg13_hv_nmos w=60u l=0.45u $ its channel inverts within the 2 ns that the drain kick takes

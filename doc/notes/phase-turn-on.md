@@ -2,70 +2,153 @@
 
 ## Design
 
-A disabled output has its cascode gate (gout) at the off rail and its auxiliary amplifier
-cut off by a transmission gate. Its output device carries no current, so its drain (xout)
-sits at the rail and the device is in deep triode with a full channel. The mirror gate lines
-stay biased through every phase change.
+A disabled output has its cascode gate (gout) at the off rail and its auxiliary amplifier cut
+off by a transmission gate, so the amplifier output (gamp) saturates at the other rail. The
+output device still has its gate on the mirror line, so its drain (xout) sits at the rail and
+the device is in deep triode with a full channel. The mirror gate lines stay biased through
+every phase change.
 
-Two parts at each output make a phase start within about 20 ns:
+At the enable edge the level-shifted enable drives three parts at each output, so that the
+output device and its cascode reach their operating point within a few ns and no charge is
+drawn from out beyond the phase current:
 
-| Part | Cell | Does |
-|---|---|---|
-| XCkick | sink_core (1.74 pF), source_core (0.49 pF) | the level-shifted enable edge lifts (sink) or pulls (source) gout to about its on level |
-| XMdummy with XMon and XMoff | sink_return, source_return | a MOS capacitor on the mirror gate line whose channel goes from the input drain level to the rail at the enable edge, so it takes back the charge that the output device gives the line |
+| Part | Cell | Value | Does |
+|---|---|---|---|
+| XCkick | sink_core | 0.44 pF | lifts gout from vss to about its on level, together with the charge of the amplifier's 0.25 pF from its rail |
+| XCkick | source_core | 0.39 pF | pulls gout from vdd to about its on level |
+| XCdrain | sink_core | 1.96 pF | lifts xout from vss to about its regulated level, and gives the output device the charge that its drain takes as it leaves triode |
+| XCdrain | source_core | 0.86 pF | the same from vdd |
+| XMdummy, XMon, XMoff | sink_return | 0.36 of the output device | a MOS capacitor on the nin line whose channel goes from the input drain level to vss at the edge, taking back the charge that the output device gives its gate |
+| XMdummy, XMon, XMoff | source_return | 0.39 of the output device | the same on the pin line |
 
-## Causes
+The amplifier then only trims gout, which it slews at about 2 V/us.
 
-The first cut (commit 945d4b1) delivered nothing for 0.3 us at the cathodic edge and then
-overshot to 696 uA. Runs of the supply bench with the gate and line nodes saved (copies of
-its tt run deck) showed two separate causes.
+## Measure
 
-1. **Slew.** The auxiliary amplifier's output stage moves gout at about 2 V/us. The sink's gout
-   had to climb from vss past threshold before any current flowed, and the source's gout
-   started from vdd. Holding gout closer to its on level does not help much. With the sink's
-   gout held at 0.4 V, still 0.66 V below its on level, the disabled cascode already leaked
-   0.5 uA into the electrode, and the remaining climb is still slew-limited.
-2. **Line charge.** When the output device's drain leaves the rail, the device goes from
-   triode to saturation and gives up about a third of its channel charge to its gate, which is
-   the shared mirror gate line. The line is held only by the input device (1/gm of 3.2 kOhm at
-   full scale, 130 ns with the line's 50 pF), so it rises by tens of mV. In the first cut the
-   sink line rose 11 mV, an 11 % overshoot, and with the enable kick alone (the drain then
-   rises within 10 ns) it rose 39 mV, a 60 to 70 % overshoot.
+The project row turn_on_peak judges the figure turn_on_peak_pct of the channel bench, which
+measure/transient.py prints with each phase's parts:
+
+| Figure | Meaning |
+|---|---|
+| cathodic_peak_pct, anodic_peak_pct | largest current in the first microsecond after the enable's rise, over the settled current, minus one |
+| turn_on_peak_pct | the worse of the two |
+| cathodic_settled_ua, anodic_settled_ua | settled current, the mean over the phase's second half |
+| cathodic_settle_100ns_pct, anodic_settle_100ns_pct | largest deviation from the settled current, from 100 ns after the enable's rise to the phase's end |
+
+The enable's rise is the crossing of the logic input at half swing. A spike of about 10 ns is
+resolved only if the record has points close together near the edge, so the measure fails a
+phase whose first 10 ns hold a step over 1 ns. In the tt, slow and fast runs below the
+simulator takes steps under 1 ns for the first 14 to 16 ns after every edge and under 2 ns up
+to 19 to 22 ns, and reaches its 100 ns limit about 660 ns after the edge.
+
+The earlier note on this page reported at most 4.6 % overshoot. Those figures were read
+from the supply bench's records with a maximum step of 20 ns, which does not resolve a spike
+of 10 ns, so they missed it.
+
+## Cause of the spike
+
+The new measure gives the figures below for the circuit of commit 08a6096 (`signoff sim
+signoff/mimsy.toml channel --corner tt,slow` on 08a6096, and `--corner fast` on the same
+cells, layout and benches).
+
+| Corner | Peak, cathodic / anodic | Peak current, cathodic / anodic | From 100 ns on, cathodic / anodic |
+|---|---|---|---|
+| tt | 71.0 / 62.7 % | 1078 / 1025 uA | 1.42 / 1.66 % |
+| slow | 63.7 / 50.4 % | 1032 / 948 uA | 1.43 / 2.16 % |
+| fast | 81.9 / 49.3 % | 1147 / 941 uA | 1.34 / 0.96 % |
+
+Copies of the tt run deck with the internal nodes saved and ammeters in the output devices'
+drains showed how it arises at the cathodic edge.
+
+1. **The gate was driven far past its on level.** The kick of 1.74 pF and the charge of the
+   amplifier's compensation capacitor, saturated at 3.24 V, lifted gout to 1.55 V within
+   3 ns and to 1.71 V at 20 ns, against 1.08 V when settled. Both cascodes were then in
+   triode, so out, mid and xout acted as one node.
+2. **xout and the output device's drain were charged from out.** xout starts at vss. Its
+   node capacitance and the output device's own drain charge, which the device gives up as it
+   goes from triode into saturation, had to come from out within 2 ns. A drain step of the
+   output device alone from 0 to 0.44 V, with the gate held by a source, takes 3.4 pC more
+   than its DC current. Out fell from 1.65 V to 0.47 V, and the electrode, which
+   passes (V(elmid) - V(out)) / 1 kOhm, delivered 1078 uA. The peak is where out is lowest,
+   3.7 ns after the edge, when xout and mid no longer move and the extra current flows in the
+   output device's drain. The source does the same from vdd.
+3. **The gate line's charge** added to it. The line dummy's channel fell to vss with a time
+   constant of several ns through its 20 um switch, while the output device gave its charge to
+   the line within 2 ns, so nin rose by about 9 mV at 3 ns. Making the
+   dummy's switch four times wider alone lowered the peak only from 71 % to 67 %.
+
+The joined netlist of the sink core (sink-joined-fingers.md) adds a part of its own. The kit's
+PSP model puts a fixed gate resistance (rgo, 35 ohm for sg13_hv_nmos) in each instance,
+whatever its finger count, so the joined output device has 35 ohm in series with its 80 pF
+gate (2.8 ns), where the 160 drawn fingers have it once each. After the same drain step the
+joined device's current decays to its DC value in about 10 ns and takes 1.2 pC more on the
+way, while 160 separate fingers settle with the step. The schematic, with one instance of 160
+fingers, has the same tail. The full channel's peak at tt was 1060 uA with the fingers apart
+and 1078 uA joined.
 
 ## Attempts
 
-The figures below are from copies of the supply bench's run deck (code 63 or code 1, out
-through the electrode), except where a run is named. "Within 5 %" is the time from the
-enable's input edge after which the current stays within 5 % of its final value, and the
-charge error is over the first 2.5 us against the whole 50 us phase.
+Copies of the channel bench's run deck of 08a6096 at tt, with the cell sizes changed as
+listed and the sink core's joined netlist edited to match.
 
-| Attempt | Code 63, sink / source | Code 1 | Result |
+| Change | Peak, cathodic / anodic | Result |
+|---|---|---|
+| none | 71.0 / 62.7 % | |
+| dummy switches four times wider | 67.2 / 61.6 % | the line dips first, out still falls to 0.49 V |
+| sink kick 1.0 pF, source kick 0.29 pF | 65.6 / 41.9 % | gout lands near 1.1 V, but xout's charge still comes from out |
+| sink kick 0.73 pF, source kick 0.18 pF | 0.1 / 4.2 % | the cathodic current is 17 % low 100 ns after the edge |
+| drain kicks added, gate kicks smaller, dummies resized | 9.1 / 5.1 % at tt, 17 % cathodic at slow | the first working set |
+| the sizes of the table in Design | 4.2 / 2.3 % | chosen |
+
+The gate and drain kicks were sized together, since xout's rise also lifts gout through the
+cascode's gate-source capacitance. A larger gate kick helps the fast process at 3.0 V and
+85 C, where the on level is lowest and the kick smallest, and a larger drain kick helps the
+slow corner. With the sink's drain kick at 1.62 pF and gate kick at 0.34 pF (commit 7c3bbab)
+the cathodic current at ff, 3.0 V and 85 C was 11 % low 100 ns after the edge. The dummies
+shrank because xout now swings only to its regulated level, so the output device gives its
+line less overlap charge than it did with gout overdriven.
+
+## Figures
+
+`signoff sim signoff/mimsy.toml channel --corner tt,slow,fast -j 2` and `signoff sim
+benches/crossings.toml channel --corner ss_cold_36,ss_hot_30,ss_hot_36,ff_hot_30,sf,fs,ff_wcs,ss_bcs
+-j 2`, both on commit 5b476c7, give:
+
+| Corner | Peak, cathodic / anodic | From 100 ns on, cathodic / anodic | phase_imbalance |
 |---|---|---|---|
-| first cut | within 5 % after 656 / 222 ns, 11 / 1.8 % overshoot | | 0.73 % cathodic charge lost (channel bench, 945d4b1) |
-| gout held at 0.4 V, no kick | | | 0.5 uA leaks into the electrode while disabled |
-| kick alone | starts within 4 ns, 70 / 46 % overshoot, within 5 % after 420 / 206 ns | 1.5 / 0.7 % excess | channel bench (working tree of commit 3de28ce, with sink_core's return capacitor taken out): phase imbalance 0.14 % at tt and slow, 0.16 % at fast |
-| kick and a capacitor from the inverted enable to the line | 11 to 52 ns, at most 6.8 % | | channel_code1 at tt (commit 6a6d259): code 1 14.5 % low, because the returned charge does not scale with the code and the line at code 1 is 60 times slower |
-| kick and a capacitor from each second cascode's source node (mid) to the line, with a second cascode added to the source | 6 / 7 ns, 0.8 / 1.6 % | 0.4 / 1.1 % low | channel bench at tt (commit 66bba12): cathodic 0.22 % low, because mid floats while disabled and its level depends on how long the output was off |
-| kick and a MOS dummy on each line | 11 to 20 ns, at most 4.6 %, every corner | 0.02 to 0.7 % excess | chosen |
+| tt | 4.21 / 2.28 % | 0.62 / 0.56 % | 0.013 % |
+| slow | 6.66 / 1.88 % | 1.37 / 0.98 % | 0.019 % |
+| fast | 2.22 / 0.96 % | 0.19 / 0.39 % | 0.012 % |
+| ss, 3.6 V, -20 C | 6.52 / 2.88 % | 2.65 / 0.78 % | 0.019 % |
+| ss, 3.0 V, 85 C | 5.88 / 5.12 % | 1.72 / 0.59 % | 0.021 % |
+| ss, 3.6 V, 85 C | 6.06 / 4.64 % | 2.62 / 0.42 % | 0.021 % |
+| ff, 3.0 V, 85 C | 0.54 / 3.82 % | 0.54 / 0.42 % | 0.007 % |
+| sf | 3.22 / 1.94 % | 0.40 / 0.47 % | 0.012 % |
+| fs | 5.02 / 2.78 % | 0.93 / 0.65 % | 0.014 % |
+| ff, 3.6 V, 85 C, wcs | 3.57 / 1.62 % | 1.02 / 0.57 % | 0.010 % |
+| ss, 3.0 V, -20 C, bcs | 7.12 / 0.28 % | 1.01 / 1.45 % | 0.021 % |
 
-## Fix
+The run at ss, 3.0 V, -20 C with bcs passives stopped at 2.146 us, before the reset is
+released, with "timestep too small" at irefa, the signature of the linearity stops in
+linearity-staircase.md. The same deck with the tree of commit 7c3bbab ran through. Its row
+above is from a copy of the run's deck with the maximum step at 90 ns in place of 100 ns, read
+by measure/transient.py.
 
-The charge that the output device gives up is part of its inversion charge, so it scales
-with the current from code 1 to 63, and with the corner. A capacitor that returns a fixed
-charge cannot follow it. A dummy device of the same type and length on the same line can:
-its channel is held at the input drain level (xin, regulated at vrn or vrp) while the output
-is disabled, so it carries no inversion charge, and it is switched to the rail at the enable
-edge, where it inverts and takes its charge from the line. At the disable edge both reverse.
-The dummy is 34 of the output device's 80 fingers (0.425 of its width). In the runs, 0.33
-left a 15 % overshoot, 0.5 a 9 % dip at the slow corner, and 0.42 gave the table below.
+At ss, 3.0 V and 85 C with the electrode's resistor at 955 ohm, so that out ends the
+cathodic phase at 0.520 V, out fell to 0.371 V 5 ns after the cathodic edge on 08a6096. On
+5b476c7 out stays at or above its final 0.520 V through the phase, and at or above 0.79 V in
+its first microsecond. Both are copies of the crossing's run deck with the resistor changed.
 
-| Corner | Within 5 %, sink / source | Overshoot, sink / source | Dip, sink / source |
-|---|---|---|---|
-| tt | 19 / 11 ns | 2.8 / 0 % | 1.1 / 1.9 % |
-| slow | 17 / 12 ns | 0.1 / 0 % | 1.9 / 4.3 % |
-| fast | 20 / 11 ns | 4.6 / 0.5 % | 0.9 / 0.8 % |
+## Limits of the fix
 
-At code 1 the kick still lifts gout well past its code-1 level, and the excess drain charge
-adds 0.02 to 0.7 % to a code-1 phase.
+The kicks are charges from the enable edge, so they scale with vdd and not with the output's
+own charge, and they depend on the enable's edge rate.
 
-The channel bench's figures (phase_imbalance and charge) are in the README.
+- At code 1 the drain kick lifts xout above its level, and the cascode stays off until the
+  output device has drained the excess at 10 uA. charge_code1 at tt is 1.17 % (`signoff sim
+  signoff/mimsy.toml channel_code1 --corner tt` on 5b476c7), against 0.19 % on 79d652a.
+- A slower enable edge lets the saturated amplifier drive gout past its on level before the
+  kicks arrive. With the level shifter's output inverters at half their width (the cathodic
+  enable's 10 to 90 % time from 4.5 ns to 8.0 ns at slow), the cathodic peak is 7.9 % at slow
+  and 9.8 % at ff, 3.0 V and 85 C. At a quarter of their width (15.6 ns) it is 16 % and 14 %.
+  These are copies of the channel deck on 5b476c7 with the level shifter edited.
