@@ -147,8 +147,18 @@ own charge, and they depend on the enable's edge rate.
 - At code 1 the drain kick lifts xout above its level, and the cascode stays off until the
   output device has drained the excess at 10 uA. charge_code1 at tt is 1.17 % (`signoff sim
   signoff/mimsy.toml channel_code1 --corner tt` on 5b476c7), against 0.19 % on 79d652a.
-- A slower enable edge lets the saturated amplifier drive gout past its on level before the
-  kicks arrive. With the level shifter's output inverters at half their width (the cathodic
-  enable's 10 to 90 % time from 4.5 ns to 8.0 ns at slow), the cathodic peak is 7.9 % at slow
-  and 9.8 % at ff, 3.0 V and 85 C. At a quarter of their width (15.6 ns) it is 16 % and 14 %.
-  These are copies of the channel deck on 5b476c7 with the level shifter edited.
+- gout lands where the charges of the kick and the amplifier leave it, and xout's rise lifts
+  it further through the cascode's gate-source capacitance, so the landing depends on the
+  enable's edges and on the order of cath and cathb. With the level shifter's output
+  inverters at half their width (the cathodic enable's 10 to 90 % time from 4.5 ns to 8.0 ns
+  at slow), gout lands 0.3 V above its on level at ff, 3.0 V and 85 C, and the cathodic peak
+  is 7.9 % at slow and 9.8 % there. At a quarter of their width (15.6 ns) it is 16 % and 14 %.
+  At twice their width (2.9 ns at slow, 2.0 ns at ff, 3.0 V and 85 C) most of the gate kick
+  is lost through XMoff before cathb falls, gout lands near 0.3 V, and the cathodic current
+  comes within 5 % only 495 ns (slow) and 592 ns (ff, 3.0 V, 85 C) after the edge. XMoff at
+  1 um by 1 um brings the slow case to 6.4 % low at 100 ns and raises the half-width case to
+  12 %. The anodic phase stays within 5 % of its peak in all of these. These are copies of
+  the channel deck on 5b476c7 with the level shifter edited.
+- A turn-on that holds against the enables' edges needs gout's landing set by a reference
+  rather than by charge, for example the amplifier held out of saturation at the on level
+  while disabled as the architecture asks, or cathb made to fall before cath rises.
