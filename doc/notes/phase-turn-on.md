@@ -157,7 +157,8 @@ own charge, and they depend on the enable's edge rate.
   is lost through XMoff before cathb falls, gout lands near 0.3 V, and the cathodic current
   comes within 5 % only 495 ns (slow) and 592 ns (ff, 3.0 V, 85 C) after the edge. XMoff at
   1 um by 1 um brings the slow case to 6.4 % low at 100 ns and raises the half-width case to
-  12 %. The anodic phase stays within 5 % of its peak in all of these. These are copies of
+  12 %. In all of these the anodic peak is 4.8 % or less and the anodic current is within 0.9 %
+  from 100 ns on. These are copies of
   the channel deck on 5b476c7 with the level shifter edited.
 - A turn-on that holds against the enables' edges needs gout's landing set by a reference
   rather than by charge, for example the amplifier held out of saturation at the on level
