@@ -153,13 +153,13 @@ own charge, and they depend on the enable's edge rate.
   inverters at half their width (the cathodic enable's 10 to 90 % time from 4.5 ns to 8.0 ns
   at slow), gout lands 0.3 V above its on level at ff, 3.0 V and 85 C, and the cathodic peak
   is 7.9 % at slow and 9.8 % there. At a quarter of their width (15.6 ns) it is 16 % and 14 %.
-  At twice their width (2.9 ns at slow, 2.0 ns at ff, 3.0 V and 85 C) most of the gate kick
-  is lost through XMoff before cathb falls, gout lands near 0.3 V, and the cathodic current
-  comes within 5 % only 495 ns (slow) and 592 ns (ff, 3.0 V, 85 C) after the edge. XMoff at
-  1 um by 1 um brings the slow case to 6.4 % low at 100 ns and raises the half-width case to
-  12 %. In all of these the anodic peak is 4.8 % or less and the anodic current is within 0.9 %
-  from 100 ns on. These are copies of
-  the channel deck on 5b476c7 with the level shifter edited.
+  At twice their width (2.9 ns at slow, 2.0 ns at ff, 3.0 V and 85 C) gout and gamp settle
+  near 0.3 V within 4 ns, and the cathodic current comes within 5 % only 495 ns (slow) and
+  592 ns (ff, 3.0 V, 85 C) after the edge. With XMoff at 1 um by 1 um that slow case is 6.4 %
+  low at 100 ns and the half-width case peaks at 12 %, so part of the kick likely goes through
+  XMoff while cathb is still high; cathb was not saved in these runs. In all of these the
+  anodic peak is 4.8 % or less and the anodic current is within 0.9 % from 100 ns on. These
+  are copies of the channel deck on 5b476c7 with the level shifter edited.
 - A turn-on that holds against the enables' edges needs gout's landing set by a reference
   rather than by charge, for example the amplifier held out of saturation at the on level
   while disabled as the architecture asks, or cathb made to fall before cath rises.
