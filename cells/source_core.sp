@@ -18,6 +18,7 @@ XMsn gamp anod gout vss sg13_hv_nmos w=10u l=0.45u ng=2
 XMoff gout anod vdd vdd sg13_hv_pmos w=8u l=0.4u
 
 * enable edge charge, as in the sink
-XCkick gout anodb cap_cmim w=18u l=18u $ 0.49 pF
+XCkick gout anodb cap_cmim w=16u l=16u $ 0.39 pF
+XCdrain xout anodb cap_cmim w=24u l=24u $ 0.86 pF
 
 .ends source_core
