@@ -294,3 +294,61 @@ Cases found in the revision
      - The flow names the PDK's slow and fast files in CORNERS, with a hold margin of 0.1 ns
        (doc/notes/sequencer-flow.md).
      - flow_violations, flow_setup_slack and flow_hold_slack.
+
+Review of the drawn core
+------------------------
+
+The landed design with the drawn dac, sink core and aux_n was reviewed against its runs and
+against testbenches that a user would write. Each case below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 22 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-18
+     - costs the output range
+     - Each phase started with a spike of about 10 ns, to 1078, 1032 and 1147 uA cathodic and
+       1025, 948 and 941 uA anodic at tt, slow and fast. The disabled output device's drain
+       sat at the rail and was charged from out through the cascode, and the gate kick
+       overshot the cascode's on level. At ss, 3.0 V and 85 C with out ending at 0.52 V the
+       spike drove out to 0.37 V. The earlier measure read records with 20 ns steps and saw at
+       most 4.6 %.
+     - A drain kick capacitor on each output's xout, smaller gate kicks and faster, smaller
+       line dummies, so that no charge is drawn from out (doc/notes/phase-turn-on.md). The
+       landing of the cascode gate is set by charge, so it depends on the enables' edge rate;
+       the level shifter's present edges have about 3 ns of margin towards slower edges.
+     - project row turn_on_peak (at most 10 %) on the channel bench at every corner, whose
+       measure fails a record with steps over 1 ns near an edge; each phase's deviation from
+       100 ns on is printed.
+   * - DR-19
+     - blocks a user's first testbench
+     - With dc supplies from time zero and a plain 5 uA reference, the operating point failed
+       by every method at slow and at ss, 3.6 V and -20 C. A sequencer in d_cosim gives code 0
+       there, where the DAC takes no current and the regulated input side of the source has no
+       state but that of its leakage.
+     - cells/keepalive.sp draws about 10 nA out of the DAC line at code 0 only
+       (doc/notes/operating-point-convergence.md). An out left open while the channel is
+       idle still has no dc state, and the datasheet asks a testbench for a dc path on out.
+     - project row idle_leakage on benches/plain_op.sp, operating points at codes 0, 1, 21
+       and 63 with the transient fallback off, at every corner; the crossings once.
+   * - DR-20
+     - costs balance once drawn
+     - In the 1:20 PMOS source, 1 ohm of vdd wiring that the output sees and the turnaround
+       does not moves the anodic current by about 0.8 % against the cathodic.
+     - Input, turnaround and output sources tied to vdd at one point with wide metal, the
+       paths worked out from the drawn metal (doc/notes/source-supply-line.md).
+     - the layout note, balance on the extracted source core.
+   * - DR-21
+     - blocks dnl and inl
+     - 7 of 90 linearity runs stopped in ngspice a few ns after a code edge, in both phases'
+       staircases of a sample at the same instant. A Newton step across the latch flip drove
+       the code lines, which carry only the steering switches' gates, to tens of volts and
+       then to nan, since the kit's PSP models have no limiting of the update.
+     - 1 pF cap_cmim on each code line between the level shifters and the DAC, found by
+       bisection on copies of the stopped runs (doc/notes/linearity-staircase.md).
+     - linearity, 30 samples at every corner, every run measured.
