@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# sizes: mirror finger, cascodes, enable devices and kick capacitor (total width, length, fingers)
+# sizes: mirror finger, cascodes, enable devices and kick capacitors (total width, length, fingers)
 set width 21
 set length 2.4
 set input_cascode_size {80 0.5 4}
@@ -9,6 +9,7 @@ set enable_p_size {20 0.4 2}
 set enable_n_size {10 0.45 2}
 set off_size {8 0.4 1}
 set kick_side 16
+set drain_side 24
 
 # cut array over an area that both metals cover with 0.1 um to spare
 proc cuts {level x1 y1 x2 y2} {
@@ -73,6 +74,7 @@ foreach name {input_cascode output_cascode enable_p enable_n off} type {pmos pmo
     set $name [kit sg13_hv_$type w [set ${name}_w] l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 }
 set kick [kit cap_cmim w $kick_side l $kick_side]
+set drain_kick [kit cap_cmim w $drain_side l $drain_side]
 set top_stack [kit via metalbot metal4 metaltop metal6 nxcuts 2 nycuts 2]
 
 load source_core
@@ -308,6 +310,21 @@ via 3 $stack_x $line_gout
 put $top_stack kick_stack $stack_x $line_gout
 wire m6 [expr {$stack_x - 1.2}] [expr {$line_gout - 1.2}] [expr {$stack_x + 1.2}] [expr {$kick_y + 3.0}]
 wire m6 [expr {$stack_x - 1.2}] [expr {$kick_y + 1.0}] [expr {$kick_x - $kick_side / 2.0 + 3.0}] [expr {$kick_y + 3.0}]
+
+# drain kick above the output cascode, clear of its out bus: top plate xout, tied to the
+# collector beside it by a short metal6 run; bottom plate anodb, joined to the kick's on metal5
+set drain_x [expr {$xout_right + 3.1 + $drain_side / 2.0}]
+set drain_y [expr {$output_top + 3.0 + $drain_side / 2.0}]
+put $drain_kick drain_kick $drain_x $drain_y
+set xout_x [expr {($xout_left + $xout_right) / 2.0}]
+via 3 $xout_x $drain_y
+put $top_stack xout_stack $xout_x $drain_y
+wire m6 [expr {$xout_x - 1.2}] [expr {$drain_y - 1.2}] [expr {$drain_x - $drain_side / 2.0 + 3.0}] [expr {$drain_y + 1.2}]
+
+set drain_low [expr {$drain_y - $drain_side / 2.0 - 0.6}]
+set kick_left [expr {$kick_x - $kick_side / 2.0}]
+wire m5 [expr {$drain_x + $drain_side / 2.0}] $drain_low [expr {$kick_left + 1.4}] [expr {$drain_low + 2.0}]
+wire m5 [expr {$kick_left - 0.6}] [expr {$kick_y + $kick_side / 2.0 - 1.0}] [expr {$kick_left + 1.4}] [expr {$drain_low + 2.0}]
 
 select top cell
 gds write source_core.gds
