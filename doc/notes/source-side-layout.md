@@ -24,8 +24,8 @@ in two fingers.
 
 Both returns are drawn by one procedure (layout/return.tcl). The dummy is drawn in the
 fingers of the output device whose charge it returns, with the same width, length and
-orientation: 68 fingers of 19.25/5.6 um in the sink return, 68 fingers of 21/2.4 um in the
-source return, in rows of 17. Every contact is chan, so the rows need no end dummies. Each
+orientation: 57 fingers of 19.25/5.6 um in the sink return, 62 fingers of 21/2.4 um in the
+source return, in rows of 17, so the last row holds 6 and 11 fingers. Every contact is chan, so the rows need no end dummies. Each
 contact comes down to a Metal2 line under its row, the lines meet in a Metal2 collector at
 the left, and the gates leave on the right to the gate-line port. XMon and XMoff sit under
 the dummy with chan on their outer contacts, so their finger counts must be even. Ties run
@@ -47,20 +47,25 @@ cascodes at the left.
 The input and turnaround cascodes (four fingers of 20/0.5 um each) sit at the left of rows
 0 and 3. The output cascode (40 fingers of 25/0.5 um) sits at the right of the xout
 collector. The enable devices follow it: XMsp and XMoff inside the n-well, then XMsn outside
-it with its own substrate tie and the vss port, and the kick capacitor (18 x 18 um) beyond,
-with its bottom plate on anodb and its top plate on gout.
+it with its own substrate tie and the vss port, and the kick capacitor (16 x 16 um) beyond,
+with its bottom plate on anodb and its top plate on gout. The drain kick XCdrain (24 x 24 um)
+is placed above the output cascode, clear of its out and xout buses. Its top plate is tied
+to the xout collector, which lies 3 um to its left, by a via stack and about 10 um of
+TopMetal1, so that xout gains little wiring. Its bottom plate is joined to the kick's
+bottom plate (anodb) by a Metal5 strap.
 
 The schematic gave the output device as 80 fingers of 42 um. A 42 um PMOS finger cannot meet
 the kit's LU.a rule (every part of P+ active in an n-well within 20 um of a well tie): the
 middle of the finger lies 21 um from its ends, and a tie beyond the end adds about 1.4 um.
 The first source return, drawn with 42 um fingers, failed LU.a in drc. The mirror devices are
 therefore drawn in 21 um fingers, and the schematics carry the counts that are drawn
-(XMout ng=160, XMin and XMturn ng=8, the cascodes ng=4, the source return's dummy ng=68).
+(XMout ng=160, XMin and XMturn ng=8, the cascodes ng=4, the source return's dummy ng=62).
 Total widths, lengths and areas are unchanged.
 
 ## Joined fingers
 
-Magic extracts the source core as 237 MOS instances and each return as 72. layout/merge.py
+Magic extracts the source core as 237 MOS instances, the sink return as 63 and the source
+return as 66. layout/merge.py
 joins them as it joins the sink core (sink-joined-fingers.md): 10 devices in the source core
 (the dummies among them) and 3 in each return. layout/layout.mk writes
 build/extracted/CELL_merged.spice for each cell in MERGED_CELLS, and signoff/mimsy.toml names
@@ -69,16 +74,16 @@ worse than the fingers would, never better.
 
 ## Figures
 
-Sign-off of the drawn cells, `signoff run signoff/mimsy_core.toml -j 1` on the tree of
-commit 7aa6df3, ended in SIGNOFF PASS: drc, lvs and pex pass on all seven cells, and every
+Sign-off of the drawn cells, `signoff run signoff/mimsy_core.toml -j 3` on the tree of
+commit a8b5f4d, ended in SIGNOFF PASS: drc, lvs and pex pass on all seven cells, and every
 cell's own row is met at tt, slow and fast.
 
 | Cell | Area | Wiring capacitance | Row | Worst of three corners | Limit |
 |---|---|---|---|---|---|
 | aux_p | 2143 um2 | 69.6 fF | aux_p_gain, open-loop dc gain | 59.31 dB (fast) | at least 40 dB |
-| sink_return | 11456 um2 | 904.8 fF | sink_return_settle | 6.67 ns (fast) | at most 10 ns |
-| source_return | 6790 um2 | 514.1 fF | source_return_settle | 5.61 ns (slow) | at most 10 ns |
-| source_core | 22500 um2 | 2168.9 fF | source_ratio, output over input current | 20.0004 (tt) | 19.9 to 20.1 |
+| sink_return | 11998 um2 | 777.6 fF | sink_return_settle | 1.94 ns (fast) | at most 10 ns |
+| source_return | 6790 um2 | 474.5 fF | source_return_settle | 5.13 ns (slow) | at most 10 ns |
+| source_core | 22304 um2 | 2183.9 fF | source_ratio, output over input current | 20.0004 (tt) | 19.9 to 20.1 |
 
 A return's settle time runs from its enable's mid-swing until the dummy's channel is within
 10 % of its 0.25 V step to the rail. Its limit is a tenth of the 100 ns in which a phase must
@@ -104,3 +109,30 @@ balance with `--samples 0`) gave:
 The source loops have at least 70.12 deg (input loop, code 1), the turnaround 71.25 deg and
 the source output 86.15 deg. The channel bench took 69 s of user CPU. The balance row over
 30 samples and the other corners were not run here.
+
+## Turn-on peak with the drawn drain kick
+
+`signoff sim signoff/mimsy.toml channel --corner tt` on the tree of commit a8b5f4d, with all
+seven cells drawn and XCdrain in the source core's layout, gave 0.0611 % charge error,
+0.0090 % phase imbalance and a turn-on peak of 16.6 % (anodic, against 4.22 % cathodic), so
+turn_on_peak (at most 10 %) is missed. The kicks were sized with the source side simulated
+from its schematics (phase-turn-on.md). In the extracted source core xout carries about
+0.67 pF of wiring capacitance (311 fF to vdd, 186 fF to pin and 175 fF to out), mostly on
+the row buses and the output cascode, and the 0.86 pF drain kick must swing it as well.
+XCdrain's own wiring adds only a few fF: the whole cell's wiring capacitance is 15 fF above
+that of commit 7aa6df3, which had the 18 um kick and no drain kick.
+
+Copies of that run's deck, with the change listed, give the anodic peak below. The slow and
+fast decks are the same deck with the models, temperature and supplies of those corners.
+
+| Change to the deck | tt | slow | fast |
+|---|---|---|---|
+| none | 16.6 % | 16.0 % | 9.67 % |
+| source core from its schematic | 10.4 % | | |
+| source core, aux_p and source return from their schematics | 7.35 % | | |
+| xout's wiring capacitance to vdd, pin and out left out | 9.42 % | | |
+| gout's wiring capacitance left out | 21.6 % | | |
+| XCdrain at 27 x 27 um (1.09 pF) | 9.33 % | 9.24 % | 4.46 % |
+
+The drain kick must therefore be sized against the drawn xout wiring. cells/source_core.sp
+still gives 24 x 24 um, and the layout follows it.
