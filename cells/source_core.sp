@@ -19,6 +19,6 @@ XMoff gout anod vdd vdd sg13_hv_pmos w=8u l=0.4u
 
 * enable edge charge, as in the sink
 XCkick gout anodb cap_cmim w=16u l=16u $ 0.39 pF
-XCdrain xout anodb cap_cmim w=24u l=24u $ 0.86 pF
+XCdrain xout anodb cap_cmim w=29u l=29u $ 1.26 pF, sized with the drawn core's 0.67 pF of wiring on xout
 
 .ends source_core

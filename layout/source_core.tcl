@@ -9,7 +9,7 @@ set enable_p_size {20 0.4 2}
 set enable_n_size {10 0.45 2}
 set off_size {8 0.4 1}
 set kick_side 16
-set drain_side 24
+set drain_side 29
 
 # cut array over an area that both metals cover with 0.1 um to spare
 proc cuts {level x1 y1 x2 y2} {
