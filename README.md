@@ -82,8 +82,8 @@ short by sequencer_bench. That CI run took 20 min 12 s and 115.9 CPU minutes on 
 | `make mc` | linearity and balance over 30 fixed-seed mismatch samples at every corner |
 | `make model` | fits the real-number model at every corner from block runs and compares its full-scale pulse with the transistors' (doc/notes/model.md) |
 | `make records` | the model's phase charge at every code and corner, with the parameters of the last `make model` (MODEL_RUNS names another run's model folder) |
-| `make layout` | draws dac, sink_core and aux_n in Magic (build/layout/*.gds) and writes the sink core's joined netlist |
-| `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the three cells |
+| `make layout` | draws dac, sink_core, aux_n, sink_return, source_core, aux_p and source_return in Magic (build/layout/*.gds) and writes the joined netlists of the cores and returns |
+| `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the seven drawn cells |
 | `make operating-points` | vds - vdsat and gm/Id of every mirror device at tt, slow, fast and slow at 85 C |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/notes/crossings.md) |
 | `make plots RUN="..."` | the PNG plots in doc/ from a sign-off run folder, named by RUN |

@@ -83,8 +83,9 @@ benches/crossings.toml, while code 0 failed by every method at slow and at ss_co
 at ss_cold_36 with dc supplies, the plain source and the sequencer failed in the same way, and
 its operating point had every code input at 0 V.
 
-The part without a well-defined dc state was found on copies of the failing deck at tt, where
-code 0 failed once the DAC line carried 0.45 nA (each row one change, code 0):
+The part without a well-defined dc state was found on copies of the failing deck at tt, with
+a trial keep-alive of 0.45 nA from the bias on the DAC line, since removed, with which code 0
+failed at tt as well (each row one change, code 0):
 
 | Change | Operating point |
 |---|---|
@@ -106,15 +107,24 @@ but at tt it failed at 0.45 nA and 2 nA and converged at 0.2, 1, 3 and 5 to 100 
 standing current is not a defined state. A nodeset of every node from a converged point did
 not help either.
 
-The fix is cells/keepalive.sp: a chain of six NMOS switches, one on each inverted bit, closes
-only at code 0, and a long NMOS on vnb then draws about 10 nA out of idac. At code 0 the input
-side then runs at a current that its loop can regulate; at every other code one switch is open.
-`signoff sim signoff/mimsy.toml plain_op --corner tt,slow,fast` and `signoff sim
-benches/crossings.toml plain_op` at the eight crossings converge at every code by dynamic gmin
-stepping. The keep-alive draws 6.7 to 9.5 nA at code 0 over those eleven corners and at most
-25 pA at code 1 (fast), 0.005 % of code 1. With a phase enabled at code 0 the output carries
-20 times the keep-alive, about 0.02 LSB; the sequencer never starts a pulse at code 0. The same
-deck with the sequencer in the loop at ss_cold_36 converges by dynamic gmin stepping.
+The fix is cells/keepalive.sp. A ratioed NOR of the code bits (six NMOS on c0 to c5 against a
+0.1 uA PMOS load on vpb) raises a node only at code 0, and that node switches a long NMOS on
+vnb, which draws about 10 nA, onto idac. At code 0 the input side then runs at a current that
+its loop can regulate; at every other code the switch is off and the current source sits at
+vss. A first version put six switches in series, one on each inverted bit, and the nodes
+between two open switches floated: the tt linearity staircase then stopped at 1.545 ms in both
+phases, as in linearity-staircase.md, and ran through with the chain left out. Every node of
+the NOR is held by a device that conducts.
+
+Operating points with the keep-alive in copies of the plain bench's decks of commit 7df4b6f
+(tt, slow, fast): the switch carries 8.0, 6.7 and 9.5 nA at code 0, and 0.1 pA, 0.1 fA and
+25 pA at code 1, at most 0.005 % of code 1. `signoff sim signoff/mimsy.toml plain_op --corner
+tt,slow,fast` and `signoff sim benches/crossings.toml plain_op` at the eight crossings, on
+commit daa260a with every drawn cell extracted, converge at every code by dynamic gmin
+stepping, and the row idle_leakage reads at most 6.24 nA (fast and ff_wcs). With a phase
+enabled at code 0 the output carries 20 times the keep-alive, about 0.02 LSB; the sequencer
+never starts a pulse at code 0. The same deck with the sequencer in the loop at ss_cold_36
+converges by dynamic gmin stepping (commit 65ab9d6, with the first version).
 
 Out itself has no dc state when the testbench leaves it open while the channel is idle (a
 switch in series with the electrode, open at time zero), because both outputs are disabled

@@ -17,7 +17,7 @@ drawn from out beyond the phase current:
 | XCkick | sink_core | 0.44 pF | lifts gout from vss to about its on level, together with the charge of the amplifier's 0.25 pF from its rail |
 | XCkick | source_core | 0.39 pF | pulls gout from vdd to about its on level |
 | XCdrain | sink_core | 1.96 pF | lifts xout from vss to about its regulated level, and gives the output device the charge that its drain takes as it leaves triode |
-| XCdrain | source_core | 0.86 pF | the same from vdd |
+| XCdrain | source_core | 1.26 pF | the same from vdd |
 | XMdummy, XMon, XMoff | sink_return | 0.36 of the output device | a MOS capacitor on the nin line whose channel goes from the input drain level to vss at the edge, taking back the charge that the output device gives its gate |
 | XMdummy, XMon, XMoff | source_return | 0.39 of the output device | the same on the pin line |
 
@@ -110,29 +110,29 @@ line less overlap charge than it did with gout overdriven.
 
 ## Figures
 
-`signoff sim signoff/mimsy.toml channel --corner tt,slow,fast -j 2` and `signoff sim
-benches/crossings.toml channel --corner ss_cold_36,ss_hot_30,ss_hot_36,ff_hot_30,sf,fs,ff_wcs,ss_bcs
--j 2`, both on commit 5b476c7, give:
+`signoff sim signoff/mimsy.toml channel --corner tt,slow,fast` and `signoff sim
+benches/crossings.toml channel --corner ss_cold_36,ss_hot_30,ss_hot_36,ff_hot_30,sf,fs,ff_wcs,ss_bcs`,
+both on commit daa260a with every cell of the sink and the source drawn and extracted, give:
 
 | Corner | Peak, cathodic / anodic | From 100 ns on, cathodic / anodic | phase_imbalance |
 |---|---|---|---|
-| tt | 4.21 / 2.28 % | 0.62 / 0.56 % | 0.013 % |
-| slow | 6.66 / 1.88 % | 1.37 / 0.98 % | 0.019 % |
-| fast | 2.22 / 0.96 % | 0.19 / 0.39 % | 0.012 % |
-| ss, 3.6 V, -20 C | 6.52 / 2.88 % | 2.65 / 0.78 % | 0.019 % |
-| ss, 3.0 V, 85 C | 5.88 / 5.12 % | 1.72 / 0.59 % | 0.021 % |
-| ss, 3.6 V, 85 C | 6.06 / 4.64 % | 2.62 / 0.42 % | 0.021 % |
-| ff, 3.0 V, 85 C | 0.54 / 3.82 % | 0.54 / 0.42 % | 0.007 % |
-| sf | 3.22 / 1.94 % | 0.40 / 0.47 % | 0.012 % |
-| fs | 5.02 / 2.78 % | 0.93 / 0.65 % | 0.014 % |
-| ff, 3.6 V, 85 C, wcs | 3.57 / 1.62 % | 1.02 / 0.57 % | 0.010 % |
-| ss, 3.0 V, -20 C, bcs | 7.12 / 0.28 % | 1.01 / 1.45 % | 0.021 % |
+| tt | 4.22 / 6.02 % | 0.59 / 0.67 % | 0.013 % |
+| slow | 6.69 / 5.95 % | 1.35 / 0.69 % | 0.019 % |
+| fast | 2.30 / 2.89 % | 0.22 / 0.76 % | 0.011 % |
+| ss, 3.6 V, -20 C | 6.49 / 6.35 % | 2.61 / 0.96 % | 0.019 % |
+| ss, 3.0 V, 85 C | 5.92 / 6.46 % | 1.69 / 0.37 % | 0.020 % |
+| ss, 3.6 V, 85 C | 6.07 / 6.23 % | 2.61 / 0.75 % | 0.021 % |
+| ff, 3.0 V, 85 C | 0.54 / 7.51 % | 0.54 / 0.34 % | 0.005 % |
+| sf | 3.24 / 5.30 % | 0.38 / 0.70 % | 0.012 % |
+| fs | 5.03 / 6.88 % | 0.91 / 0.63 % | 0.014 % |
+| ff, 3.6 V, 85 C, wcs | 3.64 / 2.71 % | 1.03 / 1.05 % | 0.010 % |
+| ss, 3.0 V, -20 C, bcs | 7.04 / 8.39 % | 0.98 / 0.72 % | 0.016 % |
 
-The run at ss, 3.0 V, -20 C with bcs passives stopped at 2.146 us, before the reset is
-released, with "timestep too small" at irefa, the signature of the linearity stops in
-linearity-staircase.md. The same deck with the tree of commit 7c3bbab ran through. Its row
-above is from a copy of the run's deck with the maximum step at 90 ns in place of 100 ns, read
-by measure/transient.py.
+The drawn source core carries about 0.67 pF of wiring on xout, so its drain kick is 1.26 pF
+where the schematic alone wanted 0.86 pF (source-side-layout.md). On commit 5b476c7, with the
+source side still simulated from its schematics, the run at ss, 3.0 V, -20 C with bcs
+passives stopped at 2.146 us with "timestep too small" at irefa. On daa260a, with the code
+line loads of linearity-staircase.md, it runs through.
 
 At ss, 3.0 V and 85 C with the electrode's resistor at 955 ohm, so that out ends the
 cathodic phase at 0.520 V, out fell to 0.371 V 5 ns after the cathodic edge on 08a6096. On

@@ -134,5 +134,7 @@ fast decks are the same deck with the models, temperature and supplies of those 
 | gout's wiring capacitance left out | 21.6 % | | |
 | XCdrain at 27 x 27 um (1.09 pF) | 9.33 % | 9.24 % | 4.46 % |
 
-The drain kick must therefore be sized against the drawn xout wiring. cells/source_core.sp
-still gives 24 x 24 um, and the layout follows it.
+The drain kick is therefore sized against the drawn xout wiring. It is 29 x 29 um (1.26 pF)
+in cells/source_core.sp and in the layout, and `signoff sim signoff/mimsy.toml channel
+--corner tt,slow,fast` on commit daa260a gives turn_on_peak 2.9 to 6.7 % (phase-turn-on.md).
+At 31 um the generator's capacitor no longer matched the schematic's area in lvs.
