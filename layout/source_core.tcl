@@ -11,46 +11,6 @@ set off_size {8 0.4 1}
 set kick_side 16
 set drain_side 29
 
-# cut array over an area that both metals cover with 0.1 um to spare
-proc cuts {level x1 y1 x2 y2} {
-    wire via$level [expr {min($x1, $x2) + 0.1}] [expr {min($y1, $y2) + 0.1}] [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
-}
-
-proc gate_bottom {y w} { expr {$y - $w / 2.0 - 0.095} }
-
-# metal2 strip over every contact, or every other from the first, joined by via1 along the contact
-proc strips {x y w l nf half {first 0} {step 1}} {
-    for {set i $first} {$i <= $nf} {incr i $step} {
-        set xc [contact $x $l $nf $i]
-        set low [expr {[gate_bottom $y $w] + 0.07}]
-        set high [expr {[gate_top $y $w] - 0.07}]
-        wire m1 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
-        wire m2 [expr {$xc - $half}] $low [expr {$xc + $half}] $high
-        wire via1 [expr {$xc - 0.1}] [expr {$low + 0.1}] [expr {$xc + 0.1}] [expr {$high - 0.1}]
-    }
-}
-
-# metal2 over every other contact only where it meets its bus, with via1 and via2
-proc taps {x l nf first y1 y2} {
-    for {set i $first} {$i <= $nf} {incr i 2} {
-        set xc [contact $x $l $nf $i]
-        wire m2 [expr {$xc - 0.2}] $y1 [expr {$xc + 0.2}] $y2
-        wire via1 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
-        cuts 2 [expr {$xc - 0.2}] $y1 [expr {$xc + 0.2}] $y2
-    }
-}
-
-# via2 from the strips of one kind to a metal3 bus across the device
-proc bus {x w l nf half parity y1 y2 {x1 ""} {x2 ""}} {
-    if {$x1 eq ""} { set x1 [expr {[contact $x $l $nf 0] - $half}] }
-    if {$x2 eq ""} { set x2 [expr {[contact $x $l $nf $nf] + $half}] }
-    wire m3 $x1 $y1 $x2 $y2
-    for {set i $parity} {$i <= $nf} {incr i 2} {
-        set xc [contact $x $l $nf $i]
-        cuts 2 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
-    }
-}
-
 units microns
 
 # mirror: 4 rows of 44 fingers and a dummy at each end
