@@ -7,20 +7,38 @@ mimsy channel, anodic against cathodic current at full scale and vdd/2
 .include "$ROOT/benches/drivers.inc"
 .include "$ROOT/benches/return.inc"
 
-.csparam vlogic = {vddl}
+* each phase is a transient from zero supplies, as in the linearity bench, whose operating
+* point converges on its own; the latches take their state from the logic inputs as vddl rises
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddl vddl 0 pwl(0 0 1u {vddl})
 
-vvdd vdd 0 {vdd}
-vvddl vddl 0 {vddl}
+* corners every 20 ns through the first 3 us hold the time step there: the bias starts about
+* 1 us after the supplies, and steps of a microsecond across that stop the run, with or
+* without the truncation-error check (every 50 ns still stopped one run at slow)
+vpace pace 0 pwl(0n 0 20n 0 40n 0 60n 0 80n 0 100n 0 120n 0 140n 0 160n 0 180n 0 200n 0 220n 0
++ 240n 0 260n 0 280n 0 300n 0 320n 0 340n 0 360n 0 380n 0 400n 0 420n 0 440n 0 460n 0
++ 480n 0 500n 0 520n 0 540n 0 560n 0 580n 0 600n 0 620n 0 640n 0 660n 0 680n 0 700n 0
++ 720n 0 740n 0 760n 0 780n 0 800n 0 820n 0 840n 0 860n 0 880n 0 900n 0 920n 0 940n 0
++ 960n 0 980n 0 1000n 0 1020n 0 1040n 0 1060n 0 1080n 0 1100n 0 1120n 0 1140n 0 1160n 0 1180n 0
++ 1200n 0 1220n 0 1240n 0 1260n 0 1280n 0 1300n 0 1320n 0 1340n 0 1360n 0 1380n 0 1400n 0 1420n 0
++ 1440n 0 1460n 0 1480n 0 1500n 0 1520n 0 1540n 0 1560n 0 1580n 0 1600n 0 1620n 0 1640n 0 1660n 0
++ 1680n 0 1700n 0 1720n 0 1740n 0 1760n 0 1780n 0 1800n 0 1820n 0 1840n 0 1860n 0 1880n 0 1900n 0
++ 1920n 0 1940n 0 1960n 0 1980n 0 2000n 0 2020n 0 2040n 0 2060n 0 2080n 0 2100n 0 2120n 0 2140n 0
++ 2160n 0 2180n 0 2200n 0 2220n 0 2240n 0 2260n 0 2280n 0 2300n 0 2320n 0 2340n 0 2360n 0 2380n 0
++ 2400n 0 2420n 0 2440n 0 2460n 0 2480n 0 2500n 0 2520n 0 2540n 0 2560n 0 2580n 0 2600n 0 2620n 0
++ 2640n 0 2660n 0 2680n 0 2700n 0 2720n 0 2740n 0 2760n 0 2780n 0 2800n 0 2820n 0 2840n 0 2860n 0
++ 2880n 0 2900n 0 2920n 0 2940n 0 2960n 0 2980n 0 3000n 0)
+rpace pace 0 1k
 
-* code 63, enables set from the control block
-vin0 in0 0 {vddl}
-vin1 in1 0 {vddl}
-vin2 in2 0 {vddl}
-vin3 in3 0 {vddl}
-vin4 in4 0 {vddl}
-vin5 in5 0 {vddl}
-vincath incath 0 0
-vinanod inanod 0 0
+* code 63, the phase set by the gains from the control block
+ein0 in0 0 vddl 0 1
+ein1 in1 0 vddl 0 1
+ein2 in2 0 vddl 0 1
+ein3 in3 0 vddl 0 1
+ein4 in4 0 vddl 0 1
+ein5 in5 0 vddl 0 1
+eincath incath 0 vddl 0 0
+einanod inanod 0 vddl 0 0
 vinshort inshort 0 0
 
 xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodic anodic shorting
@@ -29,26 +47,32 @@ xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodi
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 
 * output held at vdd/2, anodic current reads positive
-vout out 0 {vdd / 2}
+vout out outset 0
+eout outset 0 vdd 0 0.5
+
+* the run ends on steps far longer than the settling of the lines, so its last point is the
+* operating point of the phase; the truncation-error check is off, as in the linearity bench
+.option trtol=1e6
 
 .control
 set num_threads=1
 option numdgt=9
+save i(vout)
 
-* results stay in the const plot, since every op opens a plot of its own
+* results stay in the const plot, since every transient opens a plot of its own
 let ianodic = vector(1)
 let icathodic = vector(1)
 
-alter vinanod dc = $&vlogic
-alter vincath dc = 0
-op
-let ianodic[0] = i(vout)
+alter einanod gain=1
+alter eincath gain=0
+tran 20n 60u 0 20u
+let ianodic[0] = i(vout)[length(i(vout)) - 1]
 destroy all
 
-alter vinanod dc = 0
-alter vincath dc = $&vlogic
-op
-let icathodic[0] = i(vout)
+alter einanod gain=0
+alter eincath gain=1
+tran 20n 60u 0 20u
+let icathodic[0] = i(vout)[length(i(vout)) - 1]
 destroy all
 
 setplot new
