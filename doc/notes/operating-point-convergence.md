@@ -139,15 +139,15 @@ so the datasheet asks a testbench for a dc path on out.
 
 The balance bench took each phase's current at code 63 from a dc operating point. In the
 `.ci/run` on commit 233de4a, with every sink and source cell drawn and the keep-alive in,
-that point needed ngspice's transient fallback in several slow samples, and at slow sample 30
-the fallback failed too, so the row had no value there. In slow samples 9, 12, 20, 26 and 29,
-among others, the fallback's point was about 0.0145 % off in one phase's current: with slow
-sample 20 the anodic current read 622.986 uA, against 623.075 uA after 60 us of a transient
-and 623.076 uA after 200 us.
+signoff noted that an operating point of the bench converged only by ngspice's transient
+fallback, and at slow sample 30 the fallback failed too, so the row had no value there. With
+slow sample 20, whose anodic point came from the fallback, the anodic current read 622.986 uA,
+against 623.075 uA after 60 us of a transient and 623.076 uA after 200 us.
 
 The bench now runs each phase as a transient from zero supplies, as the linearity bench does,
 and reads the current after 60 us, where the slowest phase of slow sample 20 still moves by
 0.0006 % up to 200 us. `signoff sim signoff/mimsy.toml balance --corner tt,slow,fast` on
 commit 11ae436 with that bench measured all 90 runs in 15.2 CPU minutes, about 10 s a sample,
-and agreed with the operating points of the CI run within 0.00013 % of current wherever
-those had converged without the fallback.
+and agreed with the operating points of that CI run within 0.00013 % of current in every
+sample but five slow ones (9, 12, 20, 26 and 29), which differed by about 0.0145 %, slow
+sample 20 among them.
