@@ -136,25 +136,41 @@ At full scale each phase delivers 630 uA for 50 us, 31.5 nC.
 
 ## Layout
 
-The DAC array, the sink core and the sink's auxiliary amplifier aux_n are drawn in Magic by
-layout/dac.tcl, layout/sink_core.tcl and layout/aux_n.tcl (`make layout`), and the other cells
-are schematics with the kit's wire loads. The DAC units are placed in common centroid with a
-ring of dummies, the sink mirror is interleaved with dummies, and aux_n's input pair is
-interdigitated. The pictures are drawn by doc/plot_layout.py from the GDS that `make layout`
-writes.
+Every cell of the sink and the source is drawn in Magic, one script a cell in layout/
+(`make layout`): the DAC array, the sink core, the source core, the two returns and the
+auxiliary amplifiers aux_n and aux_p. The DAC units are placed in common centroid with a ring
+of dummies. The sink mirror is interleaved with dummies, and the source core holds its input,
+turnaround and output fingers at 1 : 1 : 20 in every row, with dummies at the row ends. Each
+return's dummy is drawn in the output fingers of its core, and the amplifiers' input pairs
+are interdigitated. The bias, the level shifters, the shorting switch and the keep-alive are
+still schematics with the kit's wire loads, so signoff labels every channel row "schematic".
+The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` writes.
 
-| Cell | Area |
-|---|---|
-| dac | 19238 um2 |
-| sink_core | 34044 um2 |
-| aux_n | 1781.6 um2 |
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| dac | 19238 um2 | 1050 fF |
+| sink_core | 38228 um2 | 3395 fF |
+| source_core | 22304 um2 | 2187 fF |
+| sink_return | 11998 um2 | 778 fF |
+| source_return | 6790 um2 | 474 fF |
+| aux_n | 1782 um2 | 61 fF |
+| aux_p | 2143 um2 | 70 fF |
 
-The areas are from `signoff run signoff/mimsy_core.toml` of .ci/run on commit 79d652a.
+The areas and wiring capacitances are from `signoff run signoff/mimsy_core.toml` of .ci/run on
+commit 2abaec2.
 
 ![DAC array](layout_dac.png)
 
 ![Sink core](layout_sink_core.png)
 
+![Source core](layout_source_core.png)
+
+![Sink return](layout_sink_return.png)
+
+![Source return](layout_source_return.png)
+
 ![aux_n](layout_aux_n.png)
+
+![aux_p](layout_aux_p.png)
 
 <!-- performance -->
