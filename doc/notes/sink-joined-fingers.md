@@ -21,7 +21,7 @@ signoff/mimsy_core.toml judges the cell itself (drc, lvs and its own row) on the
 Magic wrote.
 
 The joined netlist has 9 MOS devices and the four enable capacitors. The sink_compliance bench
-checks the width and length of the two output devices that it probes (x2 and x26) and stops
+checks the width and length of the two output devices that it probes (x2 and x28) and stops
 with an error where they do not match.
 
 ## What it changes
