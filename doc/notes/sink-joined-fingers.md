@@ -20,9 +20,9 @@ the joined netlist as the sink core's extracted view, so every channel row runs 
 signoff/mimsy_core.toml judges the cell itself (drc, lvs and its own row) on the netlist that
 Magic wrote.
 
-The joined netlist has 9 MOS devices and the six plates of the gate and drain kick capacitors. The sink_compliance bench
-checks the width and length of the two output devices that it probes (x2 and x28) and stops
-with an error where they do not match.
+The joined netlist has 9 MOS devices and the six plates of the gate and drain kick
+capacitors. The sink_compliance bench checks the width and length of the two output devices
+that it probes (x2 and x28) and stops with an error where they do not match.
 
 ## What it changes
 
