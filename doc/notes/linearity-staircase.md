@@ -44,12 +44,20 @@ User CPU seconds of `signoff sim signoff/mimsy.toml linearity --corner C --sampl
 | operating points at code 0 and 63, a staircase in each phase | commit 45511f4 | 82 | 87 | 76 |
 | the same, sink core's fingers joined | commit a00f842 | the operating point at slow stops | | |
 | power-up runs as above, sink core's fingers joined | commit e95ef94 | 38 | 39 | 37 |
+| the same with every sink and source cell drawn, the code-line loads and the keep-alive | commit 1500726 | 50 | | |
 
 The staircase itself takes about 1500 time points and 3.1 Newton iterations a point; the
 power-up through the 20 ns corners takes about 680 points in each of the four runs. The
 operating points of the earlier bench took 6300 Newton iterations at code 0 and about 1600
 at code 63 in each phase. The joined fingers (one device for each of the sink core's
 transistors, channel-benches note in sink-joined-fingers.md) cut the cost of an iteration.
+
+On commit 1500726 ngspice alone takes 41.6 CPU s of that run's 50 s at tt, the rest being
+signoff's own extraction and measurement, which a mismatch run shares over its samples. With
+the code-line loads left out of a copy of the deck it takes 45.5 s, and with the keep-alive
+left out 40.8 s. The bench is therefore about 2 s a sample over the 40 s it was given, from
+the larger extracted netlists of the drawn source side. In the `.ci/run` on commit 2abaec2
+the whole CI took 142.2 CPU minutes.
 
 ## Comparison
 
