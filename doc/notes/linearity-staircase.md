@@ -55,8 +55,9 @@ transistors, channel-benches note in sink-joined-fingers.md) cut the cost of an 
 On commit 1500726 ngspice alone takes 41.6 CPU s of that run's 50 s at tt, the rest being
 signoff's own extraction and measurement, which a mismatch run shares over its samples. With
 the code-line loads left out of a copy of the deck it takes 45.5 s, and with the keep-alive
-left out 40.8 s. The bench is therefore about 2 s a sample over the 40 s it was given, from
-the larger extracted netlists of the drawn source side. In the `.ci/run` on commit 2abaec2
+left out 40.8 s. The bench is therefore about 2 s a sample over the 40 s it was given. The
+rest of the rise since commit e95ef94 was not traced to a part; the drawn source side, whose
+extracted netlists carry more nodes than its schematics, came in between. In the `.ci/run` on commit 2abaec2
 the whole CI took 142.2 CPU minutes.
 
 ## Comparison
