@@ -33,6 +33,8 @@ def figures(path):
 def collect(folder, bench, name):
     """{corner: ({sample: value}, [stopped samples])} of one bench's mismatch runs."""
     result = {corner: ({}, []) for corner in CORNERS}
+    if not (folder / bench).is_dir():
+        raise SystemExit(f"mismatch_table: {folder / bench} has no runs")
     for run in sorted((folder / bench).iterdir()):
         match = SAMPLE.match(run.name)
         if not match or match.group(1) not in result:

@@ -47,6 +47,13 @@ class MismatchTable(unittest.TestCase):
         status, _ = self.table()
         self.assertEqual(status, 1)
 
+    def test_missing_bench_folder_fails(self):
+        import shutil
+        shutil.rmtree(Path(self.root) / "balance")
+        with self.assertRaises(SystemExit) as stop:
+            self.table()
+        self.assertIn("has no runs", str(stop.exception.code))
+
 
 if __name__ == "__main__":
     unittest.main()
