@@ -1,4 +1,5 @@
 import io
+import shutil
 import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
@@ -48,7 +49,6 @@ class MismatchTable(unittest.TestCase):
         self.assertEqual(status, 1)
 
     def test_missing_bench_folder_fails(self):
-        import shutil
         shutil.rmtree(Path(self.root) / "balance")
         with self.assertRaises(SystemExit) as stop:
             self.table()
