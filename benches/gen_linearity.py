@@ -25,11 +25,7 @@ mimsy channel, static linearity over 64 codes at vdd/2, both phases
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddl vddl 0 pwl(0 0 1u {vddl})
 
-* corners every 20 ns through the first 3 us hold the time step there: the bias starts about
-* 1 us after the supplies, and steps of a microsecond across that stop the run, with or
-* without the truncation-error check (every 50 ns still stopped one run at slow)
-vpace pace 0 pwl({pace})
-rpace pace 0 1k
+.include "$ROOT/benches/pace.inc"
 
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodic anodic shorting
@@ -103,9 +99,7 @@ def deck():
         # the first code also waits out the power-up
         times.append(times[-1] + hold + (POWER_UP if index == 0 else 0.0))
 
-    corners = [f"{step * 20}n 0" for step in range(151)]
-    pace = "\n+ ".join(" ".join(corners[start:start + 12]) for start in range(0, len(corners), 12))
-    lines = [HEAD.replace("{pace}", pace)]
+    lines = [HEAD]
     for bit in range(6):
         levels = [(code >> bit) & 1 for code, _ in steps]
         lines.append(f"vin{bit} stair{bit} 0 pwl({waveform(levels, times)})")
