@@ -7,6 +7,9 @@ import sys
 US = 1e-6
 EDGE = 2e-9
 LONGEST_STEP = 20 * US
+# at code 0 the keep-alive turns the input sides on from power-up within the hold, and steps of
+# microseconds across that landed on points from which no step converged
+ZERO_STEP = 0.1 * US
 PHASES = ("cathodic", "anodic")
 
 HEAD = """\
@@ -111,7 +114,8 @@ def deck():
             gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
             stop = times[-1] if code == "staircase" else POWER_UP
             name = phase if code == "staircase" else f"{phase}_zero"
-            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
+            longest = LONGEST_STEP if code == "staircase" else ZERO_STEP
+            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=longest / US, name=name))
     return "\n".join(lines) + "\n" + TAIL.format(runs="".join(runs))
 
 

@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import loopgain  # noqa: E402
 
 # the level that a mimsy instance expands, and the prefix of that level's own nets
 EXPANDED = {"sink": "snk_", "source": "src_"}
@@ -30,7 +33,7 @@ mimsy regulated-cascode loops, phase margin by double injection at each amplifie
 .include "$ROOT/benches/electrode.inc"
 
 .param code=63
-.param anodic_phase=0
+.param state=0
 .param out_level=1
 
 vvdd vdd 0 {vdd}
@@ -43,8 +46,8 @@ vin_d2 in_d2 0 {vddl * (floor(code / 4) - 2 * floor(code / 8))}
 vin_d3 in_d3 0 {vddl * (floor(code / 8) - 2 * floor(code / 16))}
 vin_d4 in_d4 0 {vddl * (floor(code / 16) - 2 * floor(code / 32))}
 vin_d5 in_d5 0 {vddl * (floor(code / 32) - 2 * floor(code / 64))}
-vin_cathodic in_cathodic 0 {vddl * (1 - anodic_phase)}
-vin_anodic in_anodic 0 {vddl * anodic_phase}
+vin_cathodic in_cathodic 0 {state == 0 ? vddl : 0}
+vin_anodic in_anodic 0 {state == 1 ? vddl : 0}
 vin_shorting in_shorting 0 0
 xdrivers in_d0 in_d1 in_d2 in_d3 in_d4 in_d5 in_cathodic in_anodic in_shorting d0 d1 d2 d3 d4 d5
 + cathodic anodic shorting vddl 0 drivers
@@ -70,66 +73,73 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* output loops at every point, input loops at out = vdd/2; each loop in its own phase
-foreach phase 0 1
-  foreach code 1 63
-    foreach level 0 1 2
-      alterparam anodic_phase = $phase
-      alterparam code = $code
-      alterparam out_level = $level
-      reset
+* no transient fallback: through 100 H out can't reach its level in the fallback's 10 us, and
+* an operating point that did not converge must leave no ac plot behind
+optran 1 1 1 0 1u 0
 
-      if $phase = 1
-        set phasename = anodic
-        set loops = ( srcout )
-        if $level = 1
-          set loops = ( srcout srcin srcturn )
-        end
-      else
-        set phasename = cathodic
-        set loops = ( sinkout )
-        if $level = 1
-          set loops = ( sinkout sinkin )
-        end
-      end
-      if $level = 0
-        set levelname = low
-      end
-      if $level = 1
-        set levelname = mid
-      end
-      if $level = 2
-        set levelname = high
-      end
-
-      foreach loop $loops
-        set case = {$loop}_{$phasename}_c{$code}_{$levelname}
-
-        * voltage injection
-        destroy all
-        alter @vinj_{$loop}[acmag] = 1
-        ac dec 20 1 10g
-        wrdata {$case}_v.txt v(inj_{$loop}) v(gate_{$loop})
-        alter @vinj_{$loop}[acmag] = 0
-
-        setplot op1
-        echo operating point $case
-        print v(out) v(vrn) v(vrp) v(snk_xin) v(snk_xout) v(src_xin) v(src_xturn) v(src_xout)
-        wrdata {$case}_op.txt v(vdd) v(out) v(cath) v(anod) v(vrn) v(vrp) v(snk_xin) v(snk_xout) v(src_xin) v(src_xturn) v(src_xout) v(drv_sinkin) v(drv_sinkout) v(drv_srcin) v(drv_srcturn) v(drv_srcout)
-
-        * current injection
-        destroy all
-        alter @iinj_{$loop}[acmag] = 1
-        ac dec 20 1 10g
-        wrdata {$case}_i.txt i(vdrv_{$loop}) i(vinj_{$loop})
-        alter @iinj_{$loop}[acmag] = 0
-      end
-    end
-  end
-end
-.endc
+* made here, in the constant plot, for the retries below
+let solved = 0
+{groups}.endc
 .end
 """
+
+# one state, code and out level, then every loop that the bench breaks there
+GROUP = """
+* {state}, code {code}, out at {level_text}
+alterparam state = {state_number}
+alterparam code = {code}
+alterparam out_level = {level_number}
+reset
+foreach loop {loops}
+  set case = {{$loop}}_{state}_c{code}_{level}
+
+  * voltage injection
+  alter @vinj_{{$loop}}[acmag] = 1
+{voltage_run}
+  wrdata {{$case}}_v.txt v(inj_{{$loop}}) v(gate_{{$loop}})
+  alter @vinj_{{$loop}}[acmag] = 0
+
+  setplot op1
+  echo operating point $case
+  print v(out) i(lhold) v(cath) v(anod) v(snk_xin) v(snk_xout) v(src_xin) v(src_xturn) v(src_xout)
+  wrdata {{$case}}_op.txt {op}
+
+  * current injection
+  alter @iinj_{{$loop}}[acmag] = 1
+{current_run}
+  wrdata {{$case}}_i.txt i(vdrv_{{$loop}}) i(vinj_{{$loop}})
+  alter @iinj_{{$loop}}[acmag] = 0
+end
+"""
+
+# dynamic gmin stepping on this circuit converges or not by small changes anywhere in it, so
+# a point that fails is tried again with other factors. A failed run leaves no frequency
+# vector, and const.solved, kept in the constant plot that destroy spares, stays 0
+AC_RUN = """\
+  let const.solved = 0
+  foreach factor 10 5 30 3
+    if const.solved = 0
+      destroy all
+      option gminfactor=$factor
+      ac dec 20 1 10g
+      let const.solved = length(frequency)
+    end
+  end
+  option gminfactor=10"""
+
+
+LEVEL_TEXT = {"low": "0.5 V", "mid": "vdd/2", "high": "vdd - 0.5 V"}
+
+
+def control():
+    blocks = []
+    for state, code, level, loops in loopgain.groups():
+        blocks.append(GROUP.format(
+            state=state, state_number=loopgain.STATES.index(state), code=code, level=level,
+            level_text=LEVEL_TEXT[level],
+            level_number=loopgain.LEVELS.index(level), loops=" ".join(loops),
+            op=" ".join(loopgain.operating_point_names()), voltage_run=AC_RUN, current_run=AC_RUN))
+    return "".join(blocks)
 
 
 def subcircuit(path, name):
@@ -190,7 +200,7 @@ def deck():
     return (HEAD + "\n* channel level\n" + "\n".join(lines) + "\n\n"
             + "* loop breaks: ammeter on the driver side, current injection, then voltage injection\n"
             + "* in series with the gate port; every source is zero unless its run sets the ac magnitude\n"
-            + breaks + "\n" + TAIL)
+            + breaks + "\n" + TAIL.replace("{groups}", control()))
 
 
 if __name__ == "__main__":

@@ -7,6 +7,9 @@ XMdummy chan nin chan vss sg13_hv_nmos w=1097.25u l=5.6u ng=57 $ 0.36 of the out
 
 * channel to vss while cathodic, to the input drain level otherwise
 XMon chan cath vss vss sg13_hv_nmos w=60u l=0.45u ng=4 $ its channel inverts within the 2 ns that the drain kick takes
-XMoff chan cathb xin vss sg13_hv_nmos w=20u l=0.45u
+
+* the dummy's 1.5 pF hangs on xin through this switch, which must stay far above the 18 kohm
+* of 1.5 pF at the input loop's crossover, else the loop's second pole falls to 4 MHz
+XMoff chan cathb xin vss sg13_hv_nmos w=0.3u l=6u $ 72 kohm, 49 to 108 kohm over the corners, 20 fC of channel
 
 .ends sink_return

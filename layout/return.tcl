@@ -1,7 +1,9 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # a return: the dummy in rows of fingers with every contact on chan, the two switches below
-# it (outer contacts chan, so their finger counts must be even), ties between all rows.
+# it, ties between all rows. The on switch's outer contacts are chan and its inner ones the
+# rail, so its finger count must be even; the off switch's even contacts are chan and its odd
+# ones xin.
 # nets names the cell's ports: rail, gate line, xin, the on switch's gate, the off switch's gate
 proc draw_return {cell mos nets sizes} {
     dict with sizes {}
@@ -11,7 +13,7 @@ proc draw_return {cell mos nets sizes} {
     } else {
         lassign {hvpsc hvpsd} contact_layer diffusion_layer
     }
-    if {$on_nf % 2 || $off_nf % 2} { error "switch finger counts must be even" }
+    if {$on_nf % 2} { error "the on switch's finger count must be even" }
 
     set finger [kit $mos w $finger_w l $finger_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     set on [kit $mos w [expr {$on_w / double($on_nf)}] l $on_l nf $on_nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] return.tcl]
 set sizes {
     finger_w 21 finger_l 2.4 fingers 62 per_row 17
     on_w 40 on_l 0.4 on_nf 2
-    off_w 40 off_l 0.4 off_nf 2
+    off_w 0.3 off_l 2 off_nf 1
 }
 
 draw_return source_return sg13_hv_pmos {vdd pin xin anodb anod} $sizes

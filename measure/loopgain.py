@@ -12,42 +12,62 @@ from measure.table import MeasureError, read_rows
 OUT_TOLERANCE = 0.010
 DRAIN_TOLERANCE = 0.050
 LOGIC_FRACTION = 0.1
+# a phase asked for at code 0 must leave the output off; one lsb of output is 10 uA
+GATED_OUT_LIMIT = 0.1e-6
 
-LOOPS = {
-    "sinkin": "cathodic",
-    "sinkout": "cathodic",
-    "srcin": "anodic",
-    "srcturn": "anodic",
-    "srcout": "anodic",
-}
-OUTPUT_LOOPS = ("sinkout", "srcout")
-CODES = (1, 63)
+STATES = ("cathodic", "anodic", "idle")
+CODES = (0, 1, 63)
 LEVELS = ("low", "mid", "high")
 
-# regulated drains of each phase and the reference that each one follows
+# the input loops regulate in every state, each output loop in its own phase at codes above 0
+INPUT_LOOPS = ("sinkin", "srcin", "srcturn")
+OUTPUT_LOOPS = {"cathodic": "sinkout", "anodic": "srcout"}
+
+# regulated drains of each loop and the reference that each one follows
 DRAINS = {
-    "cathodic": (("snk_xin", "vrn"), ("snk_xout", "vrn"), ("src_xin", "vrp"),
-                 ("src_xturn", "vrp")),
-    "anodic": (("snk_xin", "vrn"), ("src_xin", "vrp"), ("src_xturn", "vrp"),
-               ("src_xout", "vrp")),
+    "sinkin": ("snk_xin", "vrn"),
+    "srcin": ("src_xin", "vrp"),
+    "srcturn": ("src_xturn", "vrp"),
+    "sinkout": ("snk_xout", "vrn"),
+    "srcout": ("src_xout", "vrp"),
 }
+ENABLES = {"cathodic": "v(cath)", "anodic": "v(anod)"}
 
 
 LoopGainError = MeasureError
 
 
-def cases():
-    names = []
-    for loop, phase in LOOPS.items():
-        levels = LEVELS if loop in OUTPUT_LOOPS else ("mid",)
+def closed_loops(state, code):
+    """Loops that the channel closes in a state and at a code."""
+    loops = list(INPUT_LOOPS)
+    if state in OUTPUT_LOOPS and code != 0:
+        loops.append(OUTPUT_LOOPS[state])
+    return loops
+
+
+def broken_loops(state, code, level):
+    """Loops that the bench breaks at one out level: the input loops at vdd/2 only."""
+    return [loop for loop in closed_loops(state, code) if level == "mid" or loop not in INPUT_LOOPS]
+
+
+def groups():
+    """Every (state, code, level) that closes at least one loop, with its loops."""
+    found = []
+    for state in STATES:
         for code in CODES:
-            for level in levels:
-                names.append((loop, phase, code, level))
-    return names
+            for level in LEVELS:
+                loops = broken_loops(state, code, level)
+                if loops:
+                    found.append((state, code, level, loops))
+    return found
 
 
-def case_name(loop, phase, code, level):
-    return f"{loop}_{phase}_c{code}_{level}"
+def cases():
+    return [(loop, state, code, level) for state, code, level, loops in groups() for loop in loops]
+
+
+def case_name(loop, state, code, level):
+    return f"{loop}_{state}_c{code}_{level}"
 
 
 def read_table(path):
@@ -152,8 +172,8 @@ def out_target(level, vdd):
     return {"low": 0.5, "mid": vdd / 2, "high": vdd - 0.5}[level]
 
 
-def check_operating_point(point, phase, level):
-    """Figures and errors for the operating point of one case."""
+def check_operating_point(point, state, code, level):
+    """Figures and errors for the operating point of one state, code and out level."""
     vdd = point["v(vdd)"]
     figures = []
     errors = []
@@ -164,12 +184,23 @@ def check_operating_point(point, phase, level):
     if abs(point["v(out)"] - target) > OUT_TOLERANCE:
         errors.append(f"out at {point['v(out)']:.4f} V, target {target:.4f} V")
 
-    enabled, disabled = ("v(cath)", "v(anod)") if phase == "cathodic" else ("v(anod)", "v(cath)")
-    if point[enabled] < (1 - LOGIC_FRACTION) * vdd or point[disabled] > LOGIC_FRACTION * vdd:
-        errors.append(f"enables not in the {phase} phase ({enabled} {point[enabled]:.3f} V, "
-                      f"{disabled} {point[disabled]:.3f} V)")
+    # code 0 gates the phase off, so both enables stay low
+    enabled = ENABLES.get(state) if code != 0 else None
+    for name in ENABLES.values():
+        value = point[name]
+        if name == enabled and value < (1 - LOGIC_FRACTION) * vdd:
+            errors.append(f"{name} at {value:.3f} V in the {state} state at code {code}")
+        if name != enabled and value > LOGIC_FRACTION * vdd:
+            errors.append(f"{name} at {value:.3f} V in the {state} state at code {code}")
 
-    for drain, reference in DRAINS[phase]:
+    if state in OUTPUT_LOOPS and code == 0:
+        current = point["i(lhold)"]
+        figures.append(("gated_out_na", 1e9 * current))
+        if abs(current) > GATED_OUT_LIMIT:
+            errors.append(f"output current {1e9 * current:.1f} nA with the phase asked for at code 0")
+
+    for loop in closed_loops(state, code):
+        drain, reference = DRAINS[loop]
         value = point[f"v({drain})"]
         goal = point[f"v({reference})"]
         figures.append((f"{drain}_v", value))
@@ -179,10 +210,9 @@ def check_operating_point(point, phase, level):
     return figures, errors
 
 
-def operating_point_names(phase):
-    names = ["v(vdd)", "v(out)", "v(cath)", "v(anod)", "v(vrn)", "v(vrp)"]
-    names += [f"v({drain})" for drain, _ in DRAINS[phase]]
-    return names
+def operating_point_names():
+    names = ["v(vdd)", "v(out)", "i(lhold)", "v(vrn)", "v(vrp)", *ENABLES.values()]
+    return names + [f"v({drain})" for drain, _ in DRAINS.values()]
 
 
 def measure(folder, out=None):
@@ -190,12 +220,12 @@ def measure(folder, out=None):
     out = out or sys.stdout
     margins = []
     errors = []
-    for loop, phase, code, level in cases():
-        name = case_name(loop, phase, code, level)
+    for loop, state, code, level in cases():
+        name = case_name(loop, state, code, level)
         try:
             point = read_operating_point(os.path.join(folder, f"{name}_op.txt"),
-                                         operating_point_names(phase))
-            figures, op_errors = check_operating_point(point, phase, level)
+                                         operating_point_names())
+            figures, op_errors = check_operating_point(point, state, code, level)
             for figure, value in figures:
                 print(f"{name}_{figure} = {value:.6g}", file=out)
             if op_errors:

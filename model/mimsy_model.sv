@@ -102,14 +102,17 @@ module mimsy_model #(
     settle = target + (present - target) * $exp(-STEP / tau);
   endfunction
 
+  // code 0 clears both phase enables
+  wire code_zero = {d5, d4, d3, d2, d1, d0} === 6'b000000;
+
   // delayed enables
-  always @(cathodic) begin
-    if (cathodic === 1'b1) sink_on <= #(SINK_ON_DELAY) 1'b1;
+  always @(cathodic or code_zero) begin
+    if (cathodic === 1'b1 && !code_zero) sink_on <= #(SINK_ON_DELAY) 1'b1;
     else sink_on <= #(SINK_OFF_DELAY) 1'b0;
   end
 
-  always @(anodic) begin
-    if (anodic === 1'b1) source_on <= #(SOURCE_ON_DELAY) 1'b1;
+  always @(anodic or code_zero) begin
+    if (anodic === 1'b1 && !code_zero) source_on <= #(SOURCE_ON_DELAY) 1'b1;
     else source_on <= #(SOURCE_OFF_DELAY) 1'b0;
   end
 

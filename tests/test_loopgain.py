@@ -73,13 +73,20 @@ def write_ac(folder, name, loop, gm=GM, frequency=FREQUENCY, transform=None):
                 handle.write(f" {f:.9e} {a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e}\n")
 
 
-def write_op(folder, name, phase, level, vdd=3.3, out_shift=0.0, drain_shift=0.0):
+def enabled_phase(state, code):
+    return state if state in loopgain.OUTPUT_LOOPS and code != 0 else None
+
+
+def write_op(folder, name, state, code, level, vdd=3.3, out_shift=0.0, drain_shift=0.0,
+             enabled="as cased", out_current=0.0):
     out = loopgain.out_target(level, vdd) + out_shift
     vrn, vrp = 0.267, vdd - 0.29
+    if enabled == "as cased":
+        enabled = enabled_phase(state, code)
     values = {
-        "v(vdd)": vdd, "v(out)": out,
-        "v(cath)": vdd if phase == "cathodic" else 0.0,
-        "v(anod)": vdd if phase == "anodic" else 0.0,
+        "v(vdd)": vdd, "v(out)": out, "i(lhold)": out_current,
+        "v(cath)": vdd if enabled == "cathodic" else 0.0,
+        "v(anod)": vdd if enabled == "anodic" else 0.0,
         "v(vrn)": vrn, "v(vrp)": vrp,
         "v(snk_xin)": vrn + drain_shift, "v(snk_xout)": vrn,
         "v(src_xin)": vrp, "v(src_xturn)": vrp, "v(src_xout)": vrp,
@@ -91,10 +98,17 @@ def write_op(folder, name, phase, level, vdd=3.3, out_shift=0.0, drain_shift=0.0
 
 def write_all(folder, gains=None):
     gains = gains or {}
-    for loop, phase, code, level in loopgain.cases():
-        name = loopgain.case_name(loop, phase, code, level)
-        write_op(folder, name, phase, level)
+    for loop, state, code, level in loopgain.cases():
+        name = loopgain.case_name(loop, state, code, level)
+        write_op(folder, name, state, code, level)
         write_ac(folder, name, loop, gm=gains.get(name, GM))
+
+
+def find_case(loop, state, code, level="mid"):
+    case = (loop, state, code, level)
+    if case not in loopgain.cases():
+        raise AssertionError(f"no case {case}")
+    return case
 
 
 def margin_from(transform=None, gm=GM):
@@ -268,32 +282,91 @@ class Folder(unittest.TestCase):
 
     def test_out_off_target_fails(self):
         write_all(self.folder)
-        loop, phase, code, level = loopgain.cases()[5]
-        write_op(self.folder, loopgain.case_name(loop, phase, code, level), phase, level,
+        loop, state, code, level = loopgain.cases()[5]
+        write_op(self.folder, loopgain.case_name(loop, state, code, level), state, code, level,
                  out_shift=0.02)
         self.assert_fails()
 
     def test_drain_off_target_fails(self):
         write_all(self.folder)
-        loop, phase, code, level = loopgain.cases()[6]
-        write_op(self.folder, loopgain.case_name(loop, phase, code, level), phase, level,
+        loop, state, code, level = loopgain.cases()[6]
+        write_op(self.folder, loopgain.case_name(loop, state, code, level), state, code, level,
                  drain_shift=-0.06)
+        self.assert_fails()
+
+    def test_idle_drain_off_target_fails(self):
+        write_all(self.folder)
+        case = find_case("srcturn", "idle", 1)
+        write_op(self.folder, loopgain.case_name(*case), "idle", 1, "mid", drain_shift=0.06)
         self.assert_fails()
 
     def test_small_offsets_pass(self):
         write_all(self.folder)
-        loop, phase, code, level = loopgain.cases()[6]
-        write_op(self.folder, loopgain.case_name(loop, phase, code, level), phase, level,
+        loop, state, code, level = loopgain.cases()[6]
+        write_op(self.folder, loopgain.case_name(loop, state, code, level), state, code, level,
                  out_shift=0.005, drain_shift=0.04)
         self.measure()
 
     def test_wrong_phase_enables_fail(self):
         write_all(self.folder)
-        loop, phase, code, level = loopgain.cases()[0]
-        other = "anodic" if phase == "cathodic" else "cathodic"
-        write_op(self.folder, loopgain.case_name(loop, phase, code, level), other, level)
+        case = find_case("sinkin", "cathodic", 63)
+        write_op(self.folder, loopgain.case_name(*case), "cathodic", 63, "mid", enabled="anodic")
         self.assert_fails()
 
+    def test_idle_enable_fails(self):
+        write_all(self.folder)
+        case = find_case("sinkin", "idle", 63)
+        write_op(self.folder, loopgain.case_name(*case), "idle", 63, "mid", enabled="cathodic")
+        self.assert_fails()
+
+    def test_enable_at_code_0_fails(self):
+        write_all(self.folder)
+        for state in ("cathodic", "anodic"):
+            case = find_case("srcin", state, 0)
+            write_op(self.folder, loopgain.case_name(*case), state, 0, "mid", enabled=state)
+            with self.subTest(state=state):
+                self.assert_fails()
+            write_op(self.folder, loopgain.case_name(*case), state, 0, "mid")
+
+    def test_output_current_at_code_0_fails(self):
+        write_all(self.folder)
+        # 20 times a 1 uA keep-alive, either sign
+        for current in (20e-6, -20e-6):
+            case = find_case("sinkin", "anodic", 0)
+            write_op(self.folder, loopgain.case_name(*case), "anodic", 0, "mid",
+                     out_current=current)
+            with self.subTest(current=current):
+                self.assert_fails()
+
+    def test_leakage_at_code_0_passes(self):
+        write_all(self.folder)
+        case = find_case("sinkin", "cathodic", 0)
+        write_op(self.folder, loopgain.case_name(*case), "cathodic", 0, "mid", out_current=-8e-9)
+        self.measure()
+
+
+class Cases(unittest.TestCase):
+
+    def test_input_loops_in_every_state_and_code(self):
+        cases = loopgain.cases()
+        for loop in loopgain.INPUT_LOOPS:
+            for state in loopgain.STATES:
+                for code in (0, 1, 63):
+                    self.assertIn((loop, state, code, "mid"), cases)
+
+    def test_output_loops_in_their_own_phase_above_code_0(self):
+        cases = loopgain.cases()
+        for state, loop in loopgain.OUTPUT_LOOPS.items():
+            for code in (1, 63):
+                for level in ("low", "mid", "high"):
+                    self.assertIn((loop, state, code, level), cases)
+            others = [case for case in cases if case[0] == loop and (case[1] != state or case[2] == 0)]
+            self.assertEqual(others, [])
+
+    def test_each_case_once(self):
+        cases = loopgain.cases()
+        self.assertEqual(len(cases), len(set(cases)))
+        self.assertEqual(len(cases), 3 * 3 * 3 + 2 * 2 * 3)
 
 if __name__ == "__main__":
     unittest.main()

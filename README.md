@@ -116,11 +116,17 @@ is missing. `make test` does not need it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, together with ngspice
-(with d_cosim), Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts
-under `$FLOW_HOME`, Magic, Netgen, Python 3 with the klayout module, and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in
-SIGNOFF OPEN has met every row that is not listed in signoff/pending and nothing more.
+The sign-off command is `signoff`: `signoff run signoff/mimsy.toml` for the channel and
+`signoff run signoff/mimsy_core.toml` for the drawn cells, both called by `make test`. The
+last line of a run is its verdict. SIGNOFF PASS means that every check passed, and only that
+verdict is signed off. SIGNOFF OPEN means that every check that failed is listed in
+signoff/pending, and nothing more is met than the rows outside that list. SIGNOFF FAIL means
+that a check outside the list failed, and SIGNOFF ERROR that a configuration could not be
+read.
+
+The benches and the build also need ngspice (with d_cosim), Verilator, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, Python 3 with the
+klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
