@@ -8,7 +8,7 @@ comma := ,
 
 include rtl/sequencer.mk
 
-.PHONY: typ corners mc model records plots datasheet operating-points crossings unit test
+.PHONY: typ corners mc model records plots datasheet operating-points crossings open-lead unit test
 
 typ: cosim
 	signoff sim $(CONFIG) channel --corner tt
@@ -58,6 +58,11 @@ crossings: cosim layout
 		stability plain_op --corner $(CROSSINGS) --out build/signoff/crossings
 	signoff sim benches/crossings.toml balance --samples 0 --corner $(CROSSINGS) \
 		--out build/signoff/crossings-balance
+
+# the idle channel with its lead open from time zero, outside CI: out is held by the outputs'
+# leakage alone (doc/notes/operating-point-convergence.md)
+open-lead: cosim layout
+	signoff sim benches/open_lead.toml open_lead --corner tt,slow,fast --out build/signoff/open-lead
 
 unit:
 	python3 -m unittest discover -s tests -t . -v

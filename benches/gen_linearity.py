@@ -7,8 +7,10 @@ import sys
 US = 1e-6
 EDGE = 2e-9
 LONGEST_STEP = 20 * US
-# at code 0 the keep-alive turns the input sides on from power-up within the hold, and steps of
-# microseconds across that landed on points from which no step converged
+# at code 0 the channel clears the phase, so the output carries its leakage from power-up on,
+# while the keep-alive turns the input sides on within the run; steps of microseconds across
+# that landed on points from which no step converged
+ZERO_RUN = 10 * US
 ZERO_STEP = 0.1 * US
 PHASES = ("cathodic", "anodic")
 
@@ -71,7 +73,7 @@ destroy all
 """
 
 
-# time from zero supplies until code 0 is read, and added to the first hold of the staircase
+# time from zero supplies, added to the first hold of the staircase
 POWER_UP = 40 * US
 
 
@@ -112,7 +114,7 @@ def deck():
         enables = f"alter eincath gain={int(phase == 'cathodic')}\nalter einanod gain={int(phase == 'anodic')}\n"
         for code in ("staircase", "zero"):
             gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
-            stop = times[-1] if code == "staircase" else POWER_UP
+            stop = times[-1] if code == "staircase" else ZERO_RUN
             name = phase if code == "staircase" else f"{phase}_zero"
             longest = LONGEST_STEP if code == "staircase" else ZERO_STEP
             runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=longest / US, name=name))

@@ -73,12 +73,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* no transient fallback: through 100 H out can't reach its level in the fallback's 10 us, and
-* an operating point that did not converge must leave no ac plot behind
+* no transient fallback: through 100 H out can't reach its level in the fallback's 10 us, so
+* an operating point that does not converge must stop the case
 optran 1 1 1 0 1u 0
-
-* made here, in the constant plot, for the retries below
-let solved = 0
 {groups}.endc
 .end
 """
@@ -94,8 +91,9 @@ foreach loop {loops}
   set case = {{$loop}}_{state}_c{code}_{level}
 
   * voltage injection
+  destroy all
   alter @vinj_{{$loop}}[acmag] = 1
-{voltage_run}
+  ac dec 20 1 10g
   wrdata {{$case}}_v.txt v(inj_{{$loop}}) v(gate_{{$loop}})
   alter @vinj_{{$loop}}[acmag] = 0
 
@@ -105,28 +103,13 @@ foreach loop {loops}
   wrdata {{$case}}_op.txt {op}
 
   * current injection
+  destroy all
   alter @iinj_{{$loop}}[acmag] = 1
-{current_run}
+  ac dec 20 1 10g
   wrdata {{$case}}_i.txt i(vdrv_{{$loop}}) i(vinj_{{$loop}})
   alter @iinj_{{$loop}}[acmag] = 0
 end
 """
-
-# dynamic gmin stepping on this circuit converges or not by small changes anywhere in it, so
-# a point that fails is tried again with other factors. A failed run leaves no frequency
-# vector, and const.solved, kept in the constant plot that destroy spares, stays 0
-AC_RUN = """\
-  let const.solved = 0
-  foreach factor 10 5 30 3
-    if const.solved = 0
-      destroy all
-      option gminfactor=$factor
-      ac dec 20 1 10g
-      let const.solved = length(frequency)
-    end
-  end
-  option gminfactor=10"""
-
 
 LEVEL_TEXT = {"low": "0.5 V", "mid": "vdd/2", "high": "vdd - 0.5 V"}
 
@@ -138,7 +121,7 @@ def control():
             state=state, state_number=loopgain.STATES.index(state), code=code, level=level,
             level_text=LEVEL_TEXT[level],
             level_number=loopgain.LEVELS.index(level), loops=" ".join(loops),
-            op=" ".join(loopgain.operating_point_names()), voltage_run=AC_RUN, current_run=AC_RUN))
+            op=" ".join(loopgain.operating_point_names())))
     return "".join(blocks)
 
 

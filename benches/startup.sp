@@ -42,7 +42,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vdd) v(vddl) i(vout) i(viref) i(vvdd) v(xdut.vcn) v(xdut.cath) v(xdut.anod) v(xdut.short)
-tran 20n $&stop 0 100n
+* steps of 20 ns at most: with steps of up to 100 ns the bias's regenerative start inside the
+* ramp stopped the run at slow
+tran 20n $&stop 0 20n
 wrdata startup.txt v(vdd) v(vddl) i(vout) i(viref) i(vvdd) v(xdut.vcn) v(xdut.cath) v(xdut.anod) v(xdut.short)
 .endc
 .end

@@ -352,3 +352,123 @@ against testbenches that a user would write. Each case below held.
      - 1 pF cap_cmim on each code line between the level shifters and the DAC, found by
        bisection on copies of the stopped runs (doc/notes/linearity-staircase.md).
      - linearity, 30 samples at every corner, every run measured.
+
+Review of the extensions
+------------------------
+
+The plan for two channels on one bias and for the active charge-balance loop was read against
+the specification, the plan and the landed netlists, and each case below was worked by hand.
+None of these parts is built yet, so the last column names the part that will cover each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 22 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - blocks the loop's residual row
+     - With a comparator offset of 0.5 mV, a trim step of 0.49 mV and the 19 pC that the
+       electrode's shunt removes during a pulse, a sign loop settles up to 0.99 mV from zero,
+       and the shorting leaves about 0.65 of the residual for the next sense.
+     - 6-bit trim of 0.25 mV a step, offset at most 0.25 mV on capacitors of at least 2 pF,
+       the residual judged rather than the current ratio.
+     - not built: the comparator offset row over 30 samples and the residual row.
+   * - DR-23
+     - blocks balance in ordinary use
+     - At code 3 the trim range is about 0.37 mV on 100 nF, so every decision has one sign
+       and the register reaches an end stop, and back at code 63 the first pulse is up to
+       3.4 % off balance.
+     - The register moves only at codes of 32 or more; an end-stop flag is an output.
+     - not built: the sequencer's testbench cases for the loop.
+   * - DR-24
+     - blocks crosstalk once drawn
+     - 0.25 mV between the reference's sources and a DAC's unit sources moves that DAC by
+       0.1 %, and 630 uA drops that across 0.4 ohm of shared ground.
+     - The reference and the DAC's unit sources on a quiet ground joined to vss at the bias.
+     - not built: the pair's crosstalk bench and balance with the wire resistance.
+   * - DR-25
+     - blocks the loop's residual row
+     - A strobe on the edge that raises shorting races the switch's charge, and an offset
+       stored during the anodic phase is stored 63 mV away from its compare level.
+     - A sense state of 3 cycles: auto-zero at ret, compare and strobe, shorting a cycle
+       later.
+     - not built: the sequencer's testbench and the comparator bench.
+   * - DR-26
+     - makes the crosstalk figure untrue
+     - An aggressor repeating full-scale pulses keeps its code, so its code change never
+       falls inside the victim's phase.
+     - The aggressor alternates between codes 1 and 63, with starts placed so that its code
+       change and each enable edge fall inside the victim's phase.
+     - not built: the pair's crosstalk bench.
+
+Review of the drawn source side
+-------------------------------
+
+The channel with the sink and the source drawn whole was reviewed against its netlists, the
+waveforms of a CI run and held-out runs, among them the stability bench's own generator with
+each loop broken in the states and at the codes that the bench left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 22 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-27
+     - failed a binding row in an unbenched state
+     - The sink's input loop at code 1 had 21 degrees of phase margin in the anodic phase and
+       idle, and the source's input loop 32 degrees in the cathodic phase and idle, at tt,
+       slow and fast. Outside its phase each return's off switch tied the dummy's 1.5 pF to
+       xin, and the bench broke each input loop only in its own phase.
+     - Each return's off switch is a weak device of about 70 kohm (49 to 108 kohm over the
+       corners), behind which the loop no longer sees the dummy; both returns redrawn
+       (doc/notes/input-loop-states.md). The input loops now read at least 65.6 degrees
+       outside their own phase.
+     - phase_margin on the stability bench, which breaks every loop in every state that
+       closes it at codes 0, 1 and 63, every corner; charge_code1 and turn_on_peak.
+   * - DR-28
+     - failed a binding row at code 0
+     - At code 0 a keep-alive of about 8 nA left the always-on loops at 10.8 degrees (source
+       input), 20 degrees (sink input) and 30 degrees (turnaround) at tt.
+     - At code 0 the channel draws about 1 uA through its input sides and clears both phase
+       enables, in the level shifters' output stages, so the loops stay closed with at least
+       the margin of code 1 and no phase reaches the electrode (doc/notes/code-zero.md).
+     - phase_margin at code 0 in every state, with the measure failing a phase at code 0
+       whose enables rise or whose output carries current; plain_op at code 0; dnl and inl
+       with code 0 as an endpoint.
+   * - DR-29
+     - makes the phase start depend on the enables' edges
+     - The level shifter's rising output leads its falling one, so both enables of a phase
+       are high for a few ns at each edge, and the kicks were sized inside that race.
+     - Break before make at the enables, kicks sized again, the phase's end checked.
+     - not built: turn_on_settle and the run with the shifter's output stage at half and at
+       twice its width.
+   * - DR-30
+     - blocked a user's fault testbench
+     - With a switch between out and the electrode open from time zero, the operating point
+       at tt failed by every method including the transient fallback.
+     - Out is the only node without a state of its own: both outputs are off and the
+       shorting switch is open, so its level is the outputs' leakage. The held-out deck now
+       converges at tt, slow and fast, but a point with out held by leakage alone converges
+       by chance, so the datasheet asks for a dc path of 1 Gohm or less on out
+       (doc/notes/operating-point-convergence.md).
+     - plain_op opens the lead at codes 0, 1, 21 and 63 with 1 Gohm from out to ret, every
+       corner; benches/open_lead.sp (make open-lead) outside CI.
+   * - DR-31
+     - costs charge at low codes
+     - The kicks are set by vdd, not by the code, so at code 1 each phase started late and
+       the phases differed by 0.62 % at tt.
+     - A row of its own.
+     - not built: phase_imbalance_code1.
+   * - DR-32
+     - makes the model's records untrue at low codes
+     - The model's edge delay was fitted at code 63, so its code-1 charge is optimistic.
+     - A charge deficit that depends on the code in the model's edges.
+     - not built: the row comparing the model's code-1 pulse with the transistors'.

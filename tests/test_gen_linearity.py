@@ -36,7 +36,7 @@ class GeneratedLinearityTest(unittest.TestCase):
 
     def test_code_zero_runs_take_short_steps(self):
         deck = gen_linearity.deck()
-        stop = gen_linearity.POWER_UP / gen_linearity.US
+        stop = gen_linearity.ZERO_RUN / gen_linearity.US
         longest = gen_linearity.ZERO_STEP / gen_linearity.US
         self.assertEqual(len(re.findall(rf"(?m)^tran 20n {stop:.9g}u 0 {longest:.6g}u$", deck)), 2)
         self.assertLess(gen_linearity.ZERO_STEP, gen_linearity.LONGEST_STEP / 100)

@@ -36,7 +36,7 @@ The SPICE order is `mimsy vdd vddl vss iref d0 d1 d2 d3 d4 d5 cathodic anodic sh
 | vss | 0 V | ground and substrate |
 | iref | vdd | 5 uA reference current, sunk into the pin |
 | d0 to d5 | vddl logic | amplitude code, d5 is the MSB |
-| cathodic, anodic, shorting | vddl logic | phase enables, active high, at most one at a time |
+| cathodic, anodic, shorting | vddl logic | phase enables, active high, at most one at a time; code 0 holds cathodic and anodic off |
 | out | analog | electrode |
 | ret | analog | electrode return, for the shorting switch |
 
@@ -52,22 +52,30 @@ The SPICE order is `mimsy vdd vddl vss iref d0 d1 d2 d3 d4 d5 cathodic anodic sh
 | Electrode | 1 kOhm in series with 100 nF, shunted by 1 MOhm, return at vdd/2 |
 | Output range | 0.5 V to vdd - 0.5 V |
 
+## Code 0
+
+At code 0 the DAC takes no current. The channel then draws about 1 uA through the source's
+input side, the turnaround and the sink's input side (cells/keepalive.sp), so that every
+input loop keeps its phase margin, and it holds both phase enables off, so that a phase asked
+for at code 0 leaves the electrode with the outputs' leakage alone. The sequencer never starts
+a pulse at code 0 and sets code 1 at reset.
+
 ## Starting a testbench
 
 ngspice finds the channel's operating point from dc supplies by Newton iteration and gmin
 stepping at every corner of the operating conditions, with a plain 5 uA current source into
 iref and the electrode above on out (benches/plain_op.sp, row idle_leakage). A testbench can
-therefore start with dc supplies, or ramp them from zero as the project's own benches do. At
-code 0 the DAC takes no current, and a keep-alive of about 10 nA (cells/keepalive.sp) holds the
-source's regulated input side at a defined point. A sequencer in d_cosim presents code 0 at
-time zero, so every such testbench starts there.
+therefore start with dc supplies, or ramp them from zero as the project's own benches do. A
+sequencer in d_cosim presents code 0 at time zero, so every such testbench starts there.
 
-Out must have a dc path while the channel is idle, such as the electrode's shunt or a switch
-that is closed at time zero. The idle output is the high impedance of two disabled current
-sources, and with out open its level is set by leakage alone, where the operating point does
-not converge at tt. Turn off ngspice's transient fallback (`optran 1 1 1 0 1u 0` in the control
-block) so that an operating point that does not converge stops the run, because the fallback
-can leave a level-shifter latch part-way.
+Out must have a dc path of 1 Gohm or less while the channel is idle, such as the electrode's
+shunt, a switch that is closed at time zero, or 1 Gohm to ret in a testbench that opens the
+lead. The idle output is the high impedance of two disabled current sources, so with out left
+open its level is set by their leakage alone, about 1.1 to 3.6 V over the corners, and such an
+operating point converges or not by chance (it fails at tt at code 1). Every other node of the
+channel has a state of its own. Turn off ngspice's transient fallback (`optran 1 1 1 0 1u 0`
+in the control block) so that an operating point that does not converge stops the run,
+because the fallback can leave a level-shifter latch part-way.
 
 ## Sequencer
 

@@ -42,7 +42,7 @@ scripts with the off switch as one finger.
 
 Least phase margin of each input loop at code 1 and out at vdd/2, from the stability bench
 that breaks every loop in every state (`signoff sim signoff/mimsy.toml stability --corner
-tt`): before, on the cells of commit 390b87a; after, on commit 5d6c1e5.
+tt`): before, on the cells of commit 390b87a; after, on commit a90f5f8.
 
 | Loop | Own phase, before / after | Other phase, before / after | Idle, before / after |
 |---|---|---|---|
@@ -57,17 +57,18 @@ carries the weak switch's drain only.
 
 With the plain switch, XMon and XMoff both conducted for a few ns at each enable edge while
 the level shifter's outputs overlapped, and shorted xin to the rail. The kicks had been sized
-with that short in place. The weak switch removes it, so the phase start moved (channel bench,
-`signoff sim signoff/mimsy.toml channel channel_code1 --corner tt,slow,fast`, commit 390b87a
-against 5d6c1e5):
+with that short in place. The weak switch removes it, so the phase start moved. Before: the
+`.ci/run` on commit 2abaec2, whose circuit is that of 390b87a, and for the two phases' peaks at
+tt `signoff sim signoff/mimsy.toml channel --corner tt` on 390b87a. After: `signoff sim
+signoff/mimsy.toml channel channel_code1 --corner tt,slow,fast` on commit a90f5f8.
 
-| Figure | tt before / after | slow before / after | fast before / after |
+| Figure | tt, before / after | slow, before / after | fast, before / after |
 |---|---|---|---|
-| cathodic peak | 4.22 / 6.62 % | | / 5.54 % |
-| anodic peak | 6.02 / 7.53 % | | / 3.86 % |
-| turn_on_peak | 6.02 / 7.53 % | 6.7 / 7.53 % | 2.9 / 5.54 % |
+| cathodic peak | 4.22 / 6.62 % | | |
+| anodic peak | 6.02 / 7.53 % | | |
+| turn_on_peak | 6.0 / 7.53 % | 6.7 / 7.53 % | 2.9 / 5.54 % |
 | charge_code1 | 1.17 / 0.43 % | 1.05 / 0.42 % | 1.29 / 0.59 % |
 
 turn_on_peak stays within its 10 %. At code 1 the short had held the input side off for part
-of a microsecond at each edge, so each phase now loses less charge and the cathodic and anodic
-charges at code 1 agree within 0.01 % at tt and slow and within 0.19 % at fast.
+of a microsecond at each edge. Without it each phase loses less charge, and the cathodic and
+anodic charges at code 1 agree within 0.05 % at tt and slow and within 0.19 % at fast.

@@ -24,7 +24,9 @@ is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold end
 5 to 20 us, far longer than any settling of the lines, and the current at its end is the
 operating point of that code to within the Newton tolerance. Through the first 3 us a source
 with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
-start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long.
+start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. The runs
+at code 0 take steps of 0.1 us at most, since the channel clears the phase there and the
+keep-alive turns the input sides on within the 40 us (code-zero.md).
 
 measure/static.py reads the four files. In each it skips the power-up, the rows before one
 phase first reaches the channel, and takes each current 20 ns before the next code reaches

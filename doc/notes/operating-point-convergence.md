@@ -126,14 +126,40 @@ enabled at code 0 the output carries 20 times the keep-alive, about 0.02 LSB; th
 never starts a pulse at code 0. The same deck with the sequencer in the loop at ss_cold_36
 converges by dynamic gmin stepping (commit 65ab9d6, with the first version).
 
-Out itself has no dc state when the testbench leaves it open while the channel is idle (a
-switch in series with the electrode, open at time zero), because both outputs are disabled
-current sources. With the keep-alive and out open, slow and fast converge at every code, and tt
-converges at code 63 only, out settling at 3.28 V where the source's and the sink's leakages
-meet. A 1 Gohm resistor from out to ret or to ground, or from the sink's node between its two
-output cascodes to ground, makes that point converge. An idle bleed of that size can not be
-drawn from the kit's resistors, and a weaker one would discharge the electrode between pulses,
-so the datasheet asks a testbench for a dc path on out.
+The keep-alive has since grown to about 1 uA, with the phase enables cleared at code 0, so
+that the input loops keep their margin there (code-zero.md). plain_op converges at every code
+and corner with it, and idle_leakage reads the same figures (0.027, 0.003 and 6.24 nA at tt,
+slow and fast, `signoff sim signoff/mimsy.toml plain_op --corner tt,slow,fast` on commit
+a90f5f8).
+
+## An open lead
+
+A testbench can leave out open while the channel is idle, for example with a switch between
+out and the electrode that is open from time zero (a lead fault). Out then has no dc path but
+the outputs' own leakage: the sink's regulated cascode and the source's are both off, with
+their gates at the off rails, and the shorting switch is open. The sink's node between its two
+output cascodes (mid) follows out through the plain cascode, which is on. Every other node of
+the channel has a state of its own.
+
+The held-out bench of the review (dc supplies, the sequencer in d_cosim, a 100 Gohm switch in
+series with the electrode, the transient fallback off) converged at slow and fast and failed
+at tt by every method on the cells of commit 390b87a. On commit a90f5f8 the same deck converges
+at tt, slow and fast, with out at 3.24, 1.24 and 3.59 V: where the source's and the sink's
+leakages meet, and the sequencer at time zero holds code 0. A copy of plain_op with the lead
+open and no other path on out, at codes 0, 1, 21 and 63, failed at tt at code 1 and converged
+at every other code and corner on the same commit, so a point with out held by leakage alone
+converges by chance.
+
+Each of these changes made the failing point converge, and each gives out alone a dc path:
+1 Gohm from out to ret or to ground, or from the sink's mid node to ground. plain_op therefore
+opens the lead at every code (the electrode's 1 kOhm set to 100 Gohm) with 1 Gohm from out to
+ret, and every such point converges at tt, slow and fast, with out at 1.675, 1.496 and 3.576 V
+(figures open_lead_out_low_v and open_lead_out_high_v, `signoff sim signoff/mimsy.toml plain_op
+--corner tt,slow,fast` on commit a90f5f8). At fast the source's leakage of about 1.8 nA holds
+out 1.8 V above ret through that resistor.
+
+A bleed of 1 Gohm would take about four million squares of rppd, so the channel has none,
+and the datasheet asks a testbench for a dc path on out of 1 Gohm or less.
 
 ## Balance bench
 

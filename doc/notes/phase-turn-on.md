@@ -163,3 +163,13 @@ own charge, and they depend on the enable's edge rate.
 - A turn-on that holds against the enables' edges needs gout's landing set by a reference
   rather than by charge, for example the amplifier held out of saturation at the on level
   while disabled as the architecture asks, or cathb made to fall before cath rises.
+
+## Weak return switches
+
+Each return's off switch is now a weak device of about 70 kohm (input-loop-states.md). The
+plain switches, together with the on switches, shorted xin to the rail while the level
+shifter's outputs overlapped at an edge, and the kicks above were sized with that short in
+place. Without it turn_on_peak reads 7.53, 7.53 and 5.54 % at tt, slow and fast (6.0, 6.7 and
+2.9 % before), and charge_code1 0.43, 0.42 and 0.59 % (1.17, 1.05 and 1.29 % before), from
+`signoff sim signoff/mimsy.toml channel channel_code1 --corner tt,slow,fast` on commit a90f5f8.
+The figures of the sections above are those of the plain switches.

@@ -35,23 +35,48 @@ branch currents were checked on a transconductor of 1 mS into 1 Mohm || 1 pF, br
 66.28 MHz through loopgain.py, and the closed form gives 56.52 deg at 66.32 MHz. The unit
 tests hold the same loop.
 
+## Cases
+
+measure/loopgain.py lists the cases, and the generator writes one block of the control
+language for each state, code and out level from that list. Every loop is broken in every
+state that closes it:
+
+| Loop | States | Codes | Out |
+|---|---|---|---|
+| sinkin, srcin, srcturn | cathodic, anodic, idle | 0, 1, 63 | vdd/2 |
+| sinkout | cathodic | 1, 63 | 0.5 V, vdd/2, vdd - 0.5 V |
+| srcout | anodic | 1, 63 | 0.5 V, vdd/2, vdd - 0.5 V |
+
+At code 0 the channel clears both enables (code-zero.md), so no output loop is closed there;
+the bench still asks for each phase at code 0, and the measure fails a case whose enables are
+not both low or whose output carries more than 0.1 uA. Each case's operating point is checked
+as before: out at its level within 10 mV, and every regulated drain of the state within 50 mV
+of its reference. That makes 39 cases in 17 states, 78 ac runs a corner.
+
 ## Operating point cost
 
 Each ac analysis solves its own operating point, and from the zero start the direct Newton
 iteration fails on this circuit, so ngspice falls back to dynamic gmin stepping. One
-operating point takes 1400 to 1900 iterations (5 to 8 s) with the options of
+operating point takes 1400 to 2600 iterations (5 to 8 s) with the options of
 signoff/mimsy.toml. Nodesets copied from the exact solution of the same point bring this
 down to about 60 iterations. Nodesets taken from another point (another code, phase or out
 level), or only part of the nodes (top-level nets, amplifier internals), did not help and
 sometimes took 5 to 20 times longer. ngspice has no control command that sets nodesets, so
-the bench does not reuse solutions.
+the bench does not reuse solutions. The operating point that each case checks is the one of
+its own voltage run, which `.option keepopinfo` leaves in a plot of its own (op1 after
+`destroy all`), so no separate `op` is run. One corner takes about 9 CPU minutes.
 
-The bench therefore keeps the analyses to the least that the cases need. The operating
-point that each case checks is the one of its own voltage run, which `.option keepopinfo`
-leaves in a plot of its own (op1 after `destroy all`), so no separate `op` is run. Output
-loops run at out = 0.5 V, vdd/2 and vdd - 0.5 V, input loops at vdd/2 only, each in its
-own phase, at codes 1 and 63: 18 cases, 36 ac runs and 12 circuit resets. One corner takes
-about 3.5 CPU minutes at tt.
+Whether dynamic gmin stepping converges on this circuit turns on small changes anywhere in
+it. On a tree before commit a90f5f8, whose keepalive cell had two more devices, the cathodic
+state at code 63 with out at vdd - 0.5 V did not converge at slow with the default gmin factor
+of 10, and did with 3, 5 and 30; the same cell with a 10 nA keep-alive in place of 1 uA, which
+at code 63 is switched off, converged with 10 as well. ngspice's transient fallback then gave a
+point with out at 0.83 V, because through 100 H out can not reach its level in the
+fallback's 10 us, and the measure failed the case on out's level. The fallback is now off
+(`optran 1 1 1 0 1u 0`), so a point that does not converge stops with ngspice's message, on
+which signoff fails the bench. A retry with other gmin factors is no way round it, since
+signoff fails a bench on the message of any failed point. On commit a90f5f8 every case at tt,
+slow and fast converged with the default factor.
 
 ## Sensitivity
 
