@@ -13,12 +13,12 @@ vcode code 0 {vddl}
 vlow low 0 0
 xdrivers code code code code code code low low low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
 + vddl 0 drivers
-xls0 vdd vddl 0 d0 c0 c0b vnb vpb 0 vdd level_shifter
-xls1 vdd vddl 0 d1 c1 c1b vnb vpb 0 vdd level_shifter
-xls2 vdd vddl 0 d2 c2 c2b vnb vpb 0 vdd level_shifter
-xls3 vdd vddl 0 d3 c3 c3b vnb vpb 0 vdd level_shifter
-xls4 vdd vddl 0 d4 c4 c4b vnb vpb 0 vdd level_shifter
-xls5 vdd vddl 0 d5 c5 c5b vnb vpb 0 vdd level_shifter
+xls0 vdd vddl 0 d0 c0 c0b vnb vpb level_shifter
+xls1 vdd vddl 0 d1 c1 c1b vnb vpb level_shifter
+xls2 vdd vddl 0 d2 c2 c2b vnb vpb level_shifter
+xls3 vdd vddl 0 d3 c3 c3b vnb vpb level_shifter
+xls4 vdd vddl 0 d4 c4 c4b vnb vpb level_shifter
+xls5 vdd vddl 0 d5 c5 c5b vnb vpb level_shifter
 
 xbias vdd 0 iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 xdut vdd 0 iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac

@@ -7,11 +7,10 @@ import sys
 US = 1e-6
 EDGE = 2e-9
 LONGEST_STEP = 20 * US
-# at code 0 the channel clears the phase, so the output carries its leakage from power-up on,
-# while the keep-alive turns the input sides on within the run; steps of microseconds across
-# that landed on points from which no step converged
-ZERO_RUN = 10 * US
-ZERO_STEP = 0.1 * US
+# at code 0 the channel clears the phase, so the output carries only its leakage from power-up
+# on. The run ends with the pace source's corners, before the keep-alive wakes the input sides
+# (20 us or more), since steps of microseconds across that wake stopped runs
+ZERO_RUN = 3 * US
 PHASES = ("cathodic", "anodic")
 
 HEAD = """\
@@ -116,8 +115,7 @@ def deck():
             gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
             stop = times[-1] if code == "staircase" else ZERO_RUN
             name = phase if code == "staircase" else f"{phase}_zero"
-            longest = LONGEST_STEP if code == "staircase" else ZERO_STEP
-            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=longest / US, name=name))
+            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
     return "\n".join(lines) + "\n" + TAIL.format(runs="".join(runs))
 
 

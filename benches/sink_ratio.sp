@@ -16,7 +16,7 @@ vincath incath 0 {vddl}
 vlow low 0 0
 xdrivers low low low low low low incath low low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
 + vddl 0 drivers
-xlscath vdd vddl 0 cathodic cath cathb vnb vpb 0 vdd level_shifter
+xlscath vdd vddl 0 cathodic cath cathb vnb vpb level_shifter
 
 * full-scale input as the turnaround delivers it, 1 Gohm across the source
 iin vdd nina 31.5u

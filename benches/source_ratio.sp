@@ -16,7 +16,7 @@ vinanod inanod 0 {vddl}
 vlow low 0 0
 xdrivers low low low low low low low inanod low d0 d1 d2 d3 d4 d5 cathodic anodic shorting
 + vddl 0 drivers
-xlsanod vdd vddl 0 anodic anod anodb vnb vpb 0 vdd level_shifter
+xlsanod vdd vddl 0 anodic anod anodb vnb vpb level_shifter
 
 * full-scale input as the dac sinks it, 1 Gohm across the source
 iin pina 0 31.5u

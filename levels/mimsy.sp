@@ -2,16 +2,16 @@
 
 xbias vdd vss iref vcn vnb vcna vpb vcpa vcs vrn vrp bias
 
-xls0 vdd vddl vss d0 c0 c0b vnb vpb vss vdd level_shifter
-xls1 vdd vddl vss d1 c1 c1b vnb vpb vss vdd level_shifter
-xls2 vdd vddl vss d2 c2 c2b vnb vpb vss vdd level_shifter
-xls3 vdd vddl vss d3 c3 c3b vnb vpb vss vdd level_shifter
-xls4 vdd vddl vss d4 c4 c4b vnb vpb vss vdd level_shifter
-xls5 vdd vddl vss d5 c5 c5b vnb vpb vss vdd level_shifter
+xls0 vdd vddl vss d0 c0 c0b vnb vpb level_shifter
+xls1 vdd vddl vss d1 c1 c1b vnb vpb level_shifter
+xls2 vdd vddl vss d2 c2 c2b vnb vpb level_shifter
+xls3 vdd vddl vss d3 c3 c3b vnb vpb level_shifter
+xls4 vdd vddl vss d4 c4 c4b vnb vpb level_shifter
+xls5 vdd vddl vss d5 c5 c5b vnb vpb level_shifter
 * code 0 clears both phase enables
-xlscath vdd vddl vss cathodic cath cathb vnb vpb zero nonzero level_shifter
-xlsanod vdd vddl vss anodic anod anodb vnb vpb zero nonzero level_shifter
-xlsshort vdd vddl vss shorting short shortb vnb vpb vss vdd level_shifter
+xlscath vdd vddl vss cathodic cath cathb vnb vpb zero nonzero enable_shifter
+xlsanod vdd vddl vss anodic anod anodb vnb vpb zero nonzero enable_shifter
+xlsshort vdd vddl vss shorting short shortb vnb vpb level_shifter
 
 xdac vdd vss iref vcn idac c0 c1 c2 c3 c4 c5 c0b c1b c2b c3b c4b c5b dac
 xkeep vdd vss vnb idac c0 c1 c2 c3 c4 c5 zero nonzero keepalive

@@ -34,12 +34,13 @@ class GeneratedLinearityTest(unittest.TestCase):
         self.assertGreater(gen_linearity.dwell(1), 4 * gen_linearity.dwell(32))
         self.assertGreater(gen_linearity.dwell(63), 2 * gen_linearity.LONGEST_STEP)
 
-    def test_code_zero_runs_take_short_steps(self):
+    def test_code_zero_runs_end_inside_the_paced_start(self):
         deck = gen_linearity.deck()
         stop = gen_linearity.ZERO_RUN / gen_linearity.US
-        longest = gen_linearity.ZERO_STEP / gen_linearity.US
-        self.assertEqual(len(re.findall(rf"(?m)^tran 20n {stop:.9g}u 0 {longest:.6g}u$", deck)), 2)
-        self.assertLess(gen_linearity.ZERO_STEP, gen_linearity.LONGEST_STEP / 100)
+        self.assertEqual(len(re.findall(rf"(?m)^tran 20n {stop:.9g}u 0 20u$", deck)), 2)
+        with open("benches/pace.inc") as handle:
+            corners = [float(value[:-1]) for value in re.findall(r"([0-9.]+n) 0", handle.read())]
+        self.assertLessEqual(gen_linearity.ZERO_RUN, max(corners) * 1e-9)
 
     def test_title_comes_first(self):
         self.assertTrue(gen_linearity.deck().startswith("mimsy channel"))

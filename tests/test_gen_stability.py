@@ -25,7 +25,8 @@ class GeneratedStabilityTest(unittest.TestCase):
     def test_levels_expanded(self):
         lines, _ = gen_stability.flatten()
         cells = [line.split()[-1] for line in lines if "=" not in line.split()[-1]]
-        self.assertEqual(cells.count("level_shifter"), 9)
+        self.assertEqual(cells.count("level_shifter"), 7)
+        self.assertEqual(cells.count("enable_shifter"), 2)
         self.assertEqual(cells.count("aux_n"), 2)
         self.assertEqual(cells.count("aux_p"), 3)
         self.assertNotIn("sink", cells)

@@ -9,7 +9,7 @@ current of its own and gives no phase:
 |---|---|---|
 | detect, zero, nonzero | keepalive | a ratioed NOR of the code lines c0 to c5, buffered to a pair of rail-to-rail lines |
 | XMks, XMkon | keepalive | draws about 1 uA out of idac, so the source's input side, the turnaround and the sink's input side all carry it |
-| clear, clearb | level_shifter | hold the cathodic and anodic enables low and their complements high, whatever the sequencer asks |
+| clear, clearb | enable_shifter | hold the cathodic and anodic enables low and their complements high, whatever the sequencer asks |
 
 A phase asked for at code 0 therefore leaves both outputs disabled, with their cascode gates
 at the off rails, and the electrode sees only the outputs' leakage. The sequencer never starts
@@ -47,9 +47,10 @@ enables stay low and that the output carries under 0.1 uA; it read -0.024, 0.006
 
 | Failure | Cause | Fix |
 |---|---|---|
-| With the clear acting on the level shifter's latch (a device pulling x to vss and one in series with the input device on xb), the operating point at code 0 with a phase asked for did not converge at tt by any method | The latch had to flip once the code-0 line rose, and under gmin stepping that line, loaded by 0.1 uA, rose late, when the latch was already strong: the continuation met a fold | The clear acts on the output stages instead, a NOR and a NAND that follow the latch, so nothing regenerates when it changes |
+| With the clear acting on the level shifter's latch (a device pulling x to vss and one in series with the input device on xb), the operating point at code 0 with a phase asked for did not converge at tt by any method | The latch had to flip once the code-0 line rose, and under gmin stepping that line, loaded by 0.1 uA, rose late, when the latch was already strong: the continuation met a fold | The clear acts on the output stages instead, a NOR and a NAND that follow the latch, so nothing regenerates when it changes. Only the two shifters of the phase enables carry it, as cells/enable_shifter.sp; the code and shorting lines keep cells/level_shifter.sp, whose twelve devices a bench evaluates seven times |
 | The same point with a phase asked for, anodic, still did not converge | The NOR's load of 0.1 uA from vpb was decided late in gmin stepping | A load of about 0.7 uA held on by vss (0.3 um by 40 um) |
-| The linearity bench's runs at code 0 stopped with a time step too small at 4 to 20 us after power-up, at tt, slow and fast, naming irefa | The source's input side turns on from power-up at the keep-alive's current within the 40 us hold. With the truncation check off, a step of microseconds landed on a point from which no step converged; the circuit itself moves no node faster than 0.2 V/us there (a copy of the run with steps of 2 ns at most) | Steps of 0.1 us at most in the code-0 runs, which are 40 us long |
+| The linearity bench's runs at code 0 stopped with a time step too small at 4 to 20 us after power-up, at tt, slow and fast, naming irefa | The source's input side turns on from power-up at the keep-alive's current within the 40 us hold. With the truncation check off, a step of microseconds landed on a point from which no step converged; the circuit itself moves no node faster than 0.2 V/us there (a copy of the run with steps of 2 ns at most) | The code-0 runs end at 3 us, inside the power-up's paced steps and before the wake, since the output carries only leakage once the phase is cleared. Steps of 0.1 us at most through a 10 us run also ran through, at 11 s a run |
+| Code 0 taken at the end of the staircase instead, after code 1, stopped the fast run at the last code edge | The phase is cleared at that edge, and a phase change inside a staircase's long steps stops it, as before | Not used |
 | The code-0 runs still stopped once the gated output stages were in, with their inner nodes at 3.4 V and -0.2 V | A node inside a series pair floats between two off devices at code 0 | A weak device (0.3 um by 40 um) from each inner node to its rail |
 
 With the keep-alive at 10 nA or 0.1 uA the linearity runs at code 0 ran through with the long

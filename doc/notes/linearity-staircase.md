@@ -7,7 +7,7 @@ zero supplies: in each phase, cathodic first and then anodic,
 
 1. a staircase: the supplies rise in 1 us with code 63 on the inputs, code 63 is held for
    85 us, and the code then steps down to 1, one code change per hold;
-2. code 0: the supplies rise in 1 us with code 0 on the inputs, and the current at 40 us is
+2. code 0: the supplies rise in 1 us with code 0 on the inputs, and the current at 3 us is
    that phase's current at code 0.
 
 The phase and the code reach the channel through the sg13g2_buf_2 drivers and the channel's
@@ -24,9 +24,12 @@ is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold end
 5 to 20 us, far longer than any settling of the lines, and the current at its end is the
 operating point of that code to within the Newton tolerance. Through the first 3 us a source
 with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
-start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. The runs
-at code 0 take steps of 0.1 us at most, since the channel clears the phase there and the
-keep-alive turns the input sides on within the 40 us (code-zero.md).
+start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. The channel
+clears the phase at code 0, so the output carries only its leakage from power-up on, and the
+runs at code 0 end at 3 us, with the pace source's last corner: the keep-alive wakes the input
+sides some 4 to 20 us after power-up, and steps of microseconds across that wake stopped runs
+(code-zero.md). At 3 us the output still carries 15, 49 and 25 nA of its power-up transient at
+tt, slow and fast, 0.005 LSB at most, against 2.3 nA at 10 us at tt.
 
 measure/static.py reads the four files. In each it skips the power-up, the rows before one
 phase first reaches the channel, and takes each current 20 ns before the next code reaches
