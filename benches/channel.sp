@@ -12,6 +12,8 @@ mimsy channel, one full-scale biphasic pulse with the sequencer in the loop
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddl vddl 0 pwl(0 0 1u {vddl})
 
+.include "$ROOT/benches/pace.inc"
+
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 
 .control

@@ -22,6 +22,8 @@ mimsy channel, code 1 after reset and after a full-scale pulse, sequencer in the
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddl vddl 0 pwl(0 0 1u {vddl})
 
+.include "$ROOT/benches/pace.inc"
+
 xdut vdd vddl 0 iref d0 d1 d2 d3 d4 d5 cathodic anodic shorting out ret mimsy
 
 * the run ends 2 us after the last anodic phase

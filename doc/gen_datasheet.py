@@ -20,6 +20,7 @@ MARKER = "<!-- performance -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "layout", "configured")
 MODEL_BENCH = "model"
+MODEL_BENCHES = (MODEL_BENCH, "model_weights")
 LOGIC_BENCHES = {
     "sequencer": "RTL driving the model, Icarus",
     "reset": "RTL and Yosys gate netlist, Icarus",
@@ -450,7 +451,7 @@ def source(row, config, values, spec):
     netlists = sorted({value.netlist for value in values}) or [config.netlist]
     cells = extracted_cells(spec, row.bench, config.drawn)
     labels = join_words([netlist_label(netlist, cells, row.cell) for netlist in netlists])
-    if row.bench == MODEL_BENCH:
+    if row.bench in MODEL_BENCHES:
         return f"model, fitted at the corner on the {labels}"
     return labels
 
@@ -709,8 +710,9 @@ def performance(folder, run_text, root=ROOT, plots=None):
     core_found = read_values(core_spec / "values.csv", core)
     corners = list(channel.corners)
 
-    transistor_rows = [row for row in channel.rows if row.bench not in LOGIC_BENCHES and row.bench != MODEL_BENCH]
-    model_rows = [row for row in channel.rows if row.bench == MODEL_BENCH]
+    transistor_rows = [row for row in channel.rows
+                       if row.bench not in LOGIC_BENCHES and row.bench not in MODEL_BENCHES]
+    model_rows = [row for row in channel.rows if row.bench in MODEL_BENCHES]
     logic_rows = [row for row in channel.rows if row.bench in LOGIC_BENCHES]
     header = ["Row", "Definition", "Limit"] + corners + ["Status", "Source"]
     drawn = join_words(channel.drawn)

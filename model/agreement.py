@@ -2,6 +2,7 @@
 """Fits the model at one corner from block runs, then compares its full-scale pulse with the
 transistor channel's. Run by signoff as a command bench, in the project's root."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -129,6 +130,25 @@ def model_compliance(found, vdd, side, polarity):
     return max(abs(at(voltage) - at(vdd / 2)) / at(vdd / 2) for voltage in points) * 100
 
 
+def weights():
+    """The model's bit weights from the linearity staircase alone, and their DNL and INL."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    vddl = float(environment("SIGNOFF_VDDL"))
+    simulate("benches/linearity.sp", folder / "linearity", header, netlist)
+    currents, _ = static.code_currents(folder / "linearity", vddl)
+
+    figures = {}
+    for side, phase, polarity in (("sink", "cathodic", CATHODIC), ("source", "anodic", ANODIC)):
+        zero, found = fit.bit_weights(currents[phase], polarity)
+        for bit, weight in enumerate(found):
+            figures[f"fit_{side}_weight{bit}_ua"] = weight * 1e6
+        figures[f"dnl_{phase}_lsb"], figures[f"inl_{phase}_lsb"] = fit.linearity(zero, found)
+    figures["dnl_lsb"] = max(figures["dnl_cathodic_lsb"], figures["dnl_anodic_lsb"])
+    figures["inl_lsb"] = max(figures["inl_cathodic_lsb"], figures["inl_anodic_lsb"])
+    return figures
+
+
 def run():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
@@ -180,9 +200,13 @@ def run():
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--weights", action="store_true",
+                        help="only the bit weights from the linearity staircase, with their DNL and INL")
+    args = parser.parse_args(argv)
     try:
-        figures = run()
+        figures = weights() if args.weights else run()
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,9 @@ folded-cascode auxiliary amplifier with a diode level shift at its input, so the
 holds while the electrode swings close to either rail. A shorting switch ties the electrode
 to its return after the pulse. The channel runs from one analog supply of 3.0 to 3.6 V over
 -20 to 85 C, on sg13_hv devices, rppd resistors and cap_cmim capacitors. The enables and the
-code arrive as 1.2 V logic from a SystemVerilog pulse sequencer and are level shifted. A
+code arrive as 1.2 V logic from a SystemVerilog pulse sequencer and are level shifted. At
+code 0 the channel holds both phase enables off and draws about 1 uA through its input
+sides, so that no phase reaches the electrode and every loop stays closed with its margin. A
 real-number SystemVerilog model of the output current, fitted to the transistors at each
 corner, stands in for the channel in logic simulation and gives the records that take too long
 on transistors.
@@ -106,6 +108,7 @@ That CI run took 25 min 15 s and 142.2 CPU minutes on 8 cores.
 | `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the seven drawn cells |
 | `make operating-points` | vds - vdsat and gm/Id of every mirror device at tt, slow, fast and slow at 85 C |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (doc/notes/crossings.md) |
+| `make open-lead` | the idle channel with its lead open from time zero and the sequencer in the loop, outside CI (doc/notes/operating-point-convergence.md) |
 | `make plots RUN="..."` | the PNG plots in doc/ from a sign-off run folder, named by RUN |
 | `make datasheet RUN="..."` | the plots, then doc/datasheet.md from the same run folder |
 | `make test` | the project's own tests, then `signoff run` on each configuration in signoff/ |

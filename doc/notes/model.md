@@ -40,6 +40,11 @@ extracted from their layouts. Four decks run on them, each in a folder of its ow
 | benches/model_edges.sp | a 10 us full-scale pulse of each phase into the electrode, from zero supplies |
 | benches/channel.sp | the transistor channel's full-scale pulse, with the sequencer in the loop |
 
+A second command bench, model_weights (`python3 -m model.agreement --weights`), runs the
+linearity deck alone and prints the bit weights with their DNL and INL, which the rows
+model_dnl and model_inl judge. Its fit is the same as the model bench's, so a planted fault on
+those rows reruns one deck a corner in place of four.
+
 model/fit.py then takes:
 
 - each bit's weight as the mean current of the 64 codes with the bit set less the mean with it
