@@ -5,7 +5,7 @@ transient from power-up at code 63 that steps the code down to 1."""
 import sys
 
 US = 1e-6
-EDGE = 20e-9
+EDGE = 2e-9
 LONGEST_STEP = 20 * US
 # at code 0 the channel clears the phase, so the output carries only its leakage from power-up
 # on. The run ends with the pace source's corners, before the keep-alive wakes the input sides

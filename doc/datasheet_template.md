@@ -150,8 +150,11 @@ auxiliary amplifiers aux_n and aux_p. The DAC units are placed in common centroi
 of dummies. The sink mirror is interleaved with dummies, and the source core holds its input,
 turnaround and output fingers at 1 : 1 : 20 in every row, with dummies at the row ends. Each
 return's dummy is drawn in the output fingers of its core, and the amplifiers' input pairs
-are interdigitated. The bias, the level shifters, the shorting switch and the keep-alive are
-still schematics with the kit's wire loads, so signoff labels every channel row "schematic".
+are interdigitated. The bias, the level shifters of the code and shorting lines, the two
+enable shifters of the phases, the shorting switch and the keep-alive are still schematics
+with the kit's wire loads, so signoff labels every channel row "schematic". Each return's
+off switch is one finger of 0.3 um width, 6 um long in the sink return and 2 um in the
+source return.
 The pictures are drawn by doc/plot_layout.py from the GDS that `make layout` writes.
 
 | Cell | Area | Wiring capacitance |

@@ -11,7 +11,7 @@ zero supplies: in each phase, cathodic first and then anodic,
    that phase's current at code 0.
 
 The phase and the code reach the channel through the sg13g2_buf_2 drivers and the channel's
-own level shifters in every run. The bit sources carry the staircase with 20 ns edges; the
+own level shifters in every run. The bit sources carry the staircase with 2 ns edges; the
 drivers' inputs follow them through voltage-controlled sources whose gain the control block
 sets to 1 for a staircase and to 0 for code 0, and the phase inputs follow vddl through two
 more, one at gain 1 and one at 0. The output is held at vdd/2 through a source that follows
@@ -19,15 +19,17 @@ vdd. The operating point at time zero, with every node at 0 V, converges at once
 (operating-point-convergence.md).
 
 The transients run with the truncation-error check off (`.option trtol=1e6`). After each edge
-the step restarts at about 2 ns, doubles until it reaches 20 us, and stays there. Each hold
+the step restarts at about 0.2 ns, doubles until it reaches 20 us, and stays there. Each hold
 is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold ends on steps of
 5 to 20 us, far longer than any settling of the lines, and the current at its end is the
 operating point of that code to within the Newton tolerance. Through the first 3 us a source
 with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
-start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. The edges
-were 2 ns until commit 8f62398; at 20 ns a run at tt took 49.9 CPU s in place of 57.9 s, with
-DNL and INL unchanged to four digits (0.0019026 and 0.0023451 against 0.0023438 LSB, `signoff
-sim signoff/mimsy.toml linearity --samples 0 --corner tt`). The channel
+start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. Commit
+ccd6ed7 tried edges of 20 ns: a run at tt took 49.9 CPU s in place of 57.9 s, with DNL and INL
+unchanged to four digits (`signoff sim signoff/mimsy.toml linearity --samples 0 --corner tt`),
+but in the `.ci/run` on that commit 17 of the 90 mismatch runs stopped on a code edge (tt
+sample 1 at 0.773 ms, "Timestep too small" naming node irefa), so the edges are 2 ns again,
+as in the table of attempts below. The channel
 clears the phase at code 0, so the output carries only its leakage from power-up on, and the
 runs at code 0 end at 3 us, with the pace source's last corner: the keep-alive wakes the input
 sides some 4 to 20 us after power-up, and steps of microseconds across that wake stopped runs
