@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Writes benches/linearity.sp: in each phase, a transient from power-up at code 0 and a
-transient from power-up at code 63 that steps the code down to 1."""
+"""Writes benches/linearity.sp: in each phase, a transient from power-up at code 63 that steps
+the code down to 1, and one transient from power-up at code 0 for both phases."""
 
 import sys
 
 US = 1e-6
 EDGE = 2e-9
 LONGEST_STEP = 20 * US
-# at code 0 the channel clears the phase, so the output carries only its leakage from power-up
-# on. The run ends with the pace source's corners, before the keep-alive wakes the input sides
-# (20 us or more), since steps of microseconds across that wake stopped runs
+# at code 0 the channel clears both phases, so the output carries only its leakage from power-up
+# on, whichever phase is asked, and one run at code 0 serves both. It asks for the cathodic
+# phase and ends with the pace source's corners, before the keep-alive wakes the input sides
+# (4 us or more), since steps of microseconds across that wake stopped runs
 ZERO_RUN = 3 * US
+ZERO_PHASE = "cathodic"
 PHASES = ("cathodic", "anodic")
 
 HEAD = """\
@@ -59,7 +61,7 @@ set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
 
 * a phase switch inside a transient at this step length can stop it, and so can waking the
-* lines from code 0, so each phase has a transient at code 0 and one down from code 63
+* lines from code 0, so each phase has a transient down from code 63, and code 0 one of its own
 {runs}.endc
 .end
 """
@@ -109,13 +111,12 @@ def deck():
         lines.append(f"vin{bit} stair{bit} 0 pwl({waveform(levels, times)})")
         lines.append(f"ein{bit} in{bit} 0 stair{bit} 0 1")
     runs = []
-    for phase in PHASES:
+    for phase, code in [(phase, "staircase") for phase in PHASES] + [(ZERO_PHASE, "zero")]:
         enables = f"alter eincath gain={int(phase == 'cathodic')}\nalter einanod gain={int(phase == 'anodic')}\n"
-        for code in ("staircase", "zero"):
-            gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
-            stop = times[-1] if code == "staircase" else ZERO_RUN
-            name = phase if code == "staircase" else f"{phase}_zero"
-            runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
+        gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
+        stop = times[-1] if code == "staircase" else ZERO_RUN
+        name = phase if code == "staircase" else "zero"
+        runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
     return "\n".join(lines) + "\n" + TAIL.format(runs="".join(runs))
 
 

@@ -76,17 +76,35 @@ option numdgt=9
 * no transient fallback: through 100 H out can't reach its level in the fallback's 10 us, so
 * an operating point that does not converge must stop the case
 optran 1 1 1 0 1u 0
-{groups}.endc
+{groups}
+shell rm -f stability_op.txt stability_listing.cir
+.endc
 .end
 """
 
-# one state, code and out level, then every loop that the bench breaks there
-GROUP = """
+# each state, code and out level first has its operating point solved on the deck's own circuit,
+# by ngspice's own steps, and saved with the expanded listing of the circuit there as a copy
+# that holds that point as nodesets. ngspice's reset re-loads the circuit that was loaded last,
+# so every group's point comes before the first copy is loaded
+POINT = """
 * {state}, code {code}, out at {level_text}
 alterparam state = {state_number}
 alterparam code = {code}
 alterparam out_level = {level_number}
 reset
+op
+shell rm -f stability_op.txt stability_listing.cir {group}.cir
+wrnodev stability_op.txt
+listing r > stability_listing.cir
+shell python3 $ROOT/benches/nodeset.py stability_op.txt stability_listing.cir $temp {group}.cir
+"""
+
+# then every loop that the bench breaks there, on the group's copy: each ac run's operating point
+# starts from the nodesets and converges in a few Newton steps, not the thousands of gmin stepping
+GROUP = """
+* {state}, code {code}, out at {level_text}
+source {group}.cir
+optran 1 1 1 0 1u 0
 foreach loop {loops}
   set case = {{$loop}}_{state}_c{code}_{level}
 
@@ -109,20 +127,23 @@ foreach loop {loops}
   wrdata {{$case}}_i.txt i(vdrv_{{$loop}}) i(vinj_{{$loop}})
   alter @iinj_{{$loop}}[acmag] = 0
 end
+remcirc
+shell rm -f {group}.cir
 """
 
 LEVEL_TEXT = {"low": "0.5 V", "mid": "vdd/2", "high": "vdd - 0.5 V"}
 
 
 def control():
-    blocks = []
+    points, groups = [], []
     for state, code, level, loops in loopgain.groups():
-        blocks.append(GROUP.format(
-            state=state, state_number=loopgain.STATES.index(state), code=code, level=level,
-            level_text=LEVEL_TEXT[level],
-            level_number=loopgain.LEVELS.index(level), loops=" ".join(loops),
-            op=" ".join(loopgain.operating_point_names())))
-    return "".join(blocks)
+        fields = dict(state=state, state_number=loopgain.STATES.index(state), code=code, level=level,
+                      level_text=LEVEL_TEXT[level], level_number=loopgain.LEVELS.index(level),
+                      loops=" ".join(loops), op=" ".join(loopgain.operating_point_names()),
+                      group=f"stability_{state}_c{code}_{level}")
+        points.append(POINT.format(**fields))
+        groups.append(GROUP.format(**fields))
+    return "".join(points) + "".join(groups)
 
 
 def subcircuit(path, name):

@@ -408,9 +408,10 @@ None of these parts is built yet, so the last column names the part that will co
 Review of the drawn source side
 -------------------------------
 
-The channel with the sink and the source drawn whole was reviewed against its netlists, the
-waveforms of a CI run and held-out runs, among them the stability bench's own generator with
-each loop broken in the states and at the codes that the bench left out.
+The rows below are the findings of the design review's section "Review of the drawn source
+side", on the channel with the sink and the source drawn whole. Its cases came from runs
+outside the project's benches, among them the stability bench's own generator with each loop
+broken in the states and at the codes that the bench left out.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +456,7 @@ each loop broken in the states and at the codes that the bench left out.
      - With a switch between out and the electrode open from time zero, the operating point
        at tt failed by every method including the transient fallback.
      - Out is the only node without a state of its own: both outputs are off and the
-       shorting switch is open, so its level is the outputs' leakage. The held-out deck now
+       shorting switch is open, so its level is the outputs' leakage. The open-lead deck now
        converges at tt, slow and fast, but a point with out held by leakage alone converges
        by chance, so the datasheet asks for a dc path of 1 Gohm or less on out
        (doc/notes/operating-point-convergence.md).

@@ -142,8 +142,21 @@ def code_currents(folder, vddl):
     changes = {phase: [None] * CODES for phase in PHASES}
     columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
     for phase in PHASES:
-        for run in (f"linearity_{phase}_zero.txt", f"linearity_{phase}.txt"):
-            staircase(read_table(Path(folder) / run, columns), vddl / 2, currents, changes)
+        staircase(read_table(Path(folder) / f"linearity_{phase}.txt", columns), vddl / 2, currents, changes)
+    # the channel clears both phases at code 0, so the one run at code 0 gives the code-0 current
+    # of either phase, whichever it asks for
+    zero = {phase: [None] * CODES for phase in PHASES}
+    zero_changes = {phase: [None] * CODES for phase in PHASES}
+    staircase(read_table(Path(folder) / "linearity_zero.txt", columns), vddl / 2, zero, zero_changes)
+    held = [(phase, code) for phase in PHASES for code, value in enumerate(zero[phase]) if value is not None]
+    if len(held) != 1 or held[0][1] != 0:
+        raise MeasureError(f"linearity: the run at code 0 held {held}, expected code 0 in one phase")
+    asked = held[0][0]
+    for phase in PHASES:
+        if currents[phase][0] is not None:
+            raise MeasureError(f"linearity: {phase} code 0 held twice")
+        currents[phase][0] = zero[asked][0]
+        changes[phase][0] = zero_changes[asked][0]
     complete(currents)
     return currents, changes
 

@@ -20,24 +20,24 @@ class GeneratedLinearityTest(unittest.TestCase):
         for bit in range(6):
             level = r"\{vddl\}" if (first >> bit) & 1 else "0"
             self.assertRegex(deck, rf"(?m)^vin{bit} stair{bit} 0 pwl\(0u {level} ")
-            # gain 1 for each staircase, 0 for each run at code 0
+            # gain 1 for each staircase, 0 for the one run at code 0
             self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=1$", deck)), 2)
-            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=0$", deck)), 2)
+            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=0$", deck)), 1)
         self.assertRegex(deck, r"(?m)^vvdd vdd 0 pwl\(0 0 ")
         self.assertRegex(deck, r"(?m)^vvddl vddl 0 pwl\(0 0 ")
         self.assertNotRegex(deck, r"(?m)^op$")
-        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 4)
-        for name in ("cathodic", "cathodic_zero", "anodic", "anodic_zero"):
+        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 3)
+        for name in ("cathodic", "anodic", "zero"):
             self.assertRegex(deck, rf"(?m)^wrdata linearity_{name}\.txt ")
 
     def test_low_codes_wait_longer(self):
         self.assertGreater(gen_linearity.dwell(1), 4 * gen_linearity.dwell(32))
         self.assertGreater(gen_linearity.dwell(63), 2 * gen_linearity.LONGEST_STEP)
 
-    def test_code_zero_runs_end_inside_the_paced_start(self):
+    def test_code_zero_run_ends_inside_the_paced_start(self):
         deck = gen_linearity.deck()
         stop = gen_linearity.ZERO_RUN / gen_linearity.US
-        self.assertEqual(len(re.findall(rf"(?m)^tran 20n {stop:.9g}u 0 20u$", deck)), 2)
+        self.assertEqual(len(re.findall(rf"(?m)^tran 20n {stop:.9g}u 0 20u$", deck)), 1)
         with open("benches/pace.inc") as handle:
             corners = [float(value[:-1]) for value in re.findall(r"([0-9.]+n) 0", handle.read())]
         self.assertLessEqual(gen_linearity.ZERO_RUN, max(corners) * 1e-9)

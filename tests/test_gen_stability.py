@@ -2,6 +2,7 @@ import re
 import unittest
 
 from benches import gen_stability
+from measure import loopgain
 
 
 class GeneratedStabilityTest(unittest.TestCase):
@@ -32,6 +33,23 @@ class GeneratedStabilityTest(unittest.TestCase):
         self.assertNotIn("sink", cells)
         self.assertNotIn("source", cells)
         self.assertFalse(any(re.search(r"\bvss\b", line) for line in lines))
+
+    def test_every_point_before_the_first_copy(self):
+        # ngspice's reset re-loads the circuit loaded last, so no group's point may follow a copy
+        commands = [line.split()[0] for line in gen_stability.deck().splitlines() if line.strip()]
+        self.assertLess(max(i for i, word in enumerate(commands) if word in ("reset", "alterparam")),
+                        min(i for i, word in enumerate(commands) if word == "source"))
+
+    def test_each_group_copy_made_loaded_and_removed_once(self):
+        deck = gen_stability.deck()
+        groups = list(loopgain.groups())
+        for state, code, level, _ in groups:
+            name = f"stability_{state}_c{code}_{level}.cir"
+            self.assertEqual(len(re.findall(rf"(?m)^shell python3 .* {name}$", deck)), 1, name)
+            self.assertEqual(len(re.findall(rf"(?m)^source {name}$", deck)), 1, name)
+            self.assertEqual(len(re.findall(rf"(?m)^shell rm -f .*{name}$", deck)), 2, name)
+        self.assertEqual(len(re.findall(r"(?m)^remcirc$", deck)), len(groups))
+        self.assertEqual(len(re.findall(r"(?m)^optran 1 1 1 0 1u 0$", deck)), len(groups) + 1)
 
 
 if __name__ == "__main__":

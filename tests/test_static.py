@@ -65,10 +65,17 @@ def state_row(time, phase, code, current, vddl):
     return [time] + bits + enables + [current]
 
 
-def write_linearity(folder, anodic, cathodic, **options):
-    """The four files of a linearity run; options apply to the anodic staircase."""
-    write(folder, "linearity_anodic_zero.txt", LINEARITY_HEADER, zero_rows("anodic", anodic[0]))
-    write(folder, "linearity_cathodic_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", cathodic[0]))
+def mirrored(codes):
+    """The other phase's codes: the same code 0, steps of the other sign."""
+    return [2 * codes[0] - value for value in codes]
+
+
+def write_linearity(folder, anodic, cathodic, zero=None, **options):
+    """The three files of a linearity run; options apply to the anodic staircase. The one run at
+    code 0 asks for the cathodic phase, as the bench does, and carries zero, by default the
+    anodic code 0 (the channel has one code-0 current, whichever phase is asked)."""
+    zero = anodic[0] if zero is None else zero
+    write(folder, "linearity_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", zero))
     write(folder, "linearity_anodic.txt", LINEARITY_HEADER, linearity_rows("anodic", anodic, **options))
     write(folder, "linearity_cathodic.txt", LINEARITY_HEADER, linearity_rows("cathodic", cathodic))
 
@@ -194,7 +201,7 @@ class Files(unittest.TestCase):
 
     def test_linearity_file_worse_phase(self):
         anodic = ideal_codes()
-        cathodic = [-(code * LSB + (0.3 * LSB if code == 10 else 0.0)) for code in range(64)]
+        cathodic = [anodic[0] - (code * LSB + (0.3 * LSB if code == 10 else 0.0)) for code in range(64)]
         write_linearity(self.path, anodic, cathodic)
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
@@ -204,7 +211,7 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["lsb_cathodic_ua"], 10.0, places=5)
 
         # the same error on the other phase
-        write_linearity(self.path, [-value for value in cathodic], [-value for value in anodic])
+        write_linearity(self.path, mirrored(cathodic), mirrored(anodic))
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["dnl_lsb"], 0.3, places=5)
@@ -212,15 +219,15 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["dnl_cathodic_lsb"], 0.0, places=5)
 
     def test_code_zero_counts(self):
-        # code 0 half an LSB high moves every endpoint figure
-        anodic = ideal_codes()
-        anodic[0] += 0.5 * LSB
-        write_linearity(self.path, anodic, [-value for value in ideal_codes()])
+        # the one code-0 run, half an LSB towards the anodic side, is each phase's code 0: it
+        # moves the endpoint figures of both
+        anodic = ideal_codes(offset=0.0)
+        write_linearity(self.path, anodic, mirrored(anodic), zero=0.5 * LSB)
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["dnl_anodic_lsb"], 1 - 0.5 * 63 / 62.5, places=5)
         self.assertAlmostEqual(figures["inl_anodic_lsb"], 1 - 0.5 * 63 / 62.5, places=5)
-        self.assertAlmostEqual(figures["dnl_cathodic_lsb"], 0.0, places=5)
+        self.assertAlmostEqual(figures["dnl_cathodic_lsb"], 1.5 * 63 / 63.5 - 1, places=5)
 
     def test_swapped_phases_fail(self):
         anodic = ideal_codes()
@@ -231,35 +238,38 @@ class Files(unittest.TestCase):
 
     def test_linearity_missing_code_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
+        write_linearity(self.path, anodic, mirrored(anodic))
         rows = linearity_rows("anodic", anodic)
         write(self.path, "linearity_anodic.txt", LINEARITY_HEADER, rows[:-5])
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_code_zero_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
-        (Path(self.path) / "linearity_anodic_zero.txt").unlink()
+        write_linearity(self.path, anodic, mirrored(anodic))
+        (Path(self.path) / "linearity_zero.txt").unlink()
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
         # a code 0 run whose phase never reaches the channel
-        write(self.path, "linearity_anodic_zero.txt", LINEARITY_HEADER, power_up_rows("anodic", 0, 1.2))
+        write(self.path, "linearity_zero.txt", LINEARITY_HEADER, power_up_rows("cathodic", 0, 1.2))
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
-    def test_code_zero_in_the_wrong_phase_fails(self):
+    def test_zero_run_at_another_code_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
-        write(self.path, "linearity_anodic_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", -anodic[0]))
+        write_linearity(self.path, anodic, mirrored(anodic))
+        rows = power_up_rows("cathodic", 1, 1.2)
+        for step in range(4):
+            rows.append(state_row(1e-6 + step * 10e-6, "cathodic", 1, -anodic[1], 1.2))
+        write(self.path, "linearity_zero.txt", LINEARITY_HEADER, rows)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_phase_file_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
+        write_linearity(self.path, anodic, mirrored(anodic))
         (Path(self.path) / "linearity_cathodic.txt").unlink()
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_code_zero_in_staircase_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
+        write_linearity(self.path, anodic, mirrored(anodic))
         rows = linearity_rows("anodic", anodic)
         rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
         rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
@@ -268,12 +278,12 @@ class Files(unittest.TestCase):
 
     def test_linearity_stuck_bit_fails(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic], stuck=5)
+        write_linearity(self.path, anodic, mirrored(anodic), stuck=5)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_linearity_samples_settled_value(self):
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic])
+        write_linearity(self.path, anodic, mirrored(anodic))
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertLess(figures["dnl_lsb"], 1e-6)
@@ -283,7 +293,7 @@ class Files(unittest.TestCase):
     def test_unsettled_code_fails(self):
         # each anodic code still 2 % of a step short one point before its end
         anodic = ideal_codes()
-        write_linearity(self.path, anodic, [-value for value in anodic], last_share=0.98)
+        write_linearity(self.path, anodic, mirrored(anodic), last_share=0.98)
         status, figures = self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})

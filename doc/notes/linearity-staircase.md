@@ -2,13 +2,16 @@
 
 ## Design
 
-benches/gen_linearity.py writes benches/linearity.sp. The deck runs four transients, each from
-zero supplies: in each phase, cathodic first and then anodic,
+benches/gen_linearity.py writes benches/linearity.sp. The deck runs three transients, each from
+zero supplies:
 
-1. a staircase: the supplies rise in 1 us with code 63 on the inputs, code 63 is held for
-   85 us, and the code then steps down to 1, one code change per hold;
-2. code 0: the supplies rise in 1 us with code 0 on the inputs, and the current at 3 us is
-   that phase's current at code 0.
+1. and 2. a staircase in each phase, cathodic first and then anodic: the supplies rise in 1 us
+   with code 63 on the inputs, code 63 is held for 85 us, and the code then steps down to 1,
+   one code change per hold;
+3. code 0: the supplies rise in 1 us with code 0 on the inputs and the cathodic phase asked
+   for, and the current at 3 us is the channel's current at code 0 in either phase. At code 0
+   the channel clears both phase enables (code-zero.md), so the phase asked for reaches no
+   output stage, and one run serves both phases.
 
 The phase and the code reach the channel through the sg13g2_buf_2 drivers and the channel's
 own level shifters in every run. The bit sources carry the staircase with 2 ns edges; the
@@ -30,18 +33,19 @@ unchanged to four digits (`signoff sim signoff/mimsy.toml linearity --samples 0 
 but in the `.ci/run` on that commit 17 of the 90 mismatch runs stopped on a code edge (tt
 sample 1 at 0.773 ms, "Timestep too small" naming node irefa), so the edges are 2 ns again,
 as in the table of attempts below. The channel
-clears the phase at code 0, so the output carries only its leakage from power-up on, and the
-runs at code 0 end at 3 us, with the pace source's last corner: the keep-alive wakes the input
+clears the phases at code 0, so the output carries only its leakage from power-up on, and the
+run at code 0 ends at 3 us, with the pace source's last corner: the keep-alive wakes the input
 sides some 4 to 20 us after power-up, and steps of microseconds across that wake stopped runs
 (code-zero.md). At 3 us the output still carries 15, 49 and 25 nA of its power-up transient at
 tt, slow and fast, 0.005 LSB at most, against 2.3 nA at 10 us at tt.
 
-measure/static.py reads the four files. In each it skips the power-up, the rows before one
+measure/static.py reads the three files. In each it skips the power-up, the rows before one
 phase first reaches the channel, and takes each current 20 ns before the next code reaches
 the channel, or at the end of the run, and also the change of that current over the last step
 of its hold. settle_lsb is the largest such change in LSB, and a change above 0.01 LSB fails
 the run. Missing or garbled files, a run in which no phase is enabled, codes never held or held
-twice, and currents of the wrong sign fail as well.
+twice, and currents of the wrong sign fail as well. The run at code 0 must hold code 0 in one
+phase and nothing else, and its current and change stand as code 0 of both phases.
 
 ## Cost
 
@@ -57,7 +61,8 @@ User CPU seconds of `signoff sim signoff/mimsy.toml linearity --corner C --sampl
 | the same with every sink and source cell drawn, the code-line loads and the keep-alive | commit 1500726 | 50 | | |
 
 The staircase itself takes about 1500 time points and 3.1 Newton iterations a point; the
-power-up through the 20 ns corners takes about 680 points in each of the four runs. The
+power-up through the 20 ns corners takes about 680 points in each run, which was 2700 of
+the 5700 points of a sample while each phase had a run of its own at code 0. The
 operating points of the earlier bench took 6300 Newton iterations at code 0 and about 1600
 at code 63 in each phase. The joined fingers (one device for each of the sink core's
 transistors, channel-benches note in sink-joined-fingers.md) cut the cost of an iteration.
@@ -68,7 +73,10 @@ the code-line loads left out of a copy of the deck it takes 45.5 s, and with the
 left out 40.8 s. The bench is therefore about 2 s a sample over the 40 s it was given. The
 rest of the rise since commit e95ef94 was not traced to a part; the drawn source side, whose
 extracted netlists carry more nodes than its schematics, came in between. In the `.ci/run` on commit 2abaec2
-the whole CI took 142.2 CPU minutes.
+the whole CI took 142.2 CPU minutes. In the `.ci/run` on commit 298f0a9 (SIGNOFF PASS) the
+whole CI took 164.1 CPU minutes, of which the 90 linearity runs, then four transients each,
+took about 80 (the sum of their run times); one run at code 0 for both phases takes out one
+of the four power-ups (cpu-time.md).
 
 ## Comparison
 
@@ -284,6 +292,9 @@ second order.
 |---|---|---|
 | Both phases at each code in one transient stopped with "timestep too small" at tt, 0.16 us after the phase change at code 61 | A stop of the same kind, in a Newton solve across a phase change at steps of tens of ns | Each phase has its own transient, so no phase changes inside one. |
 | Code 0 inside the transient stopped the run, and where it did not, read high | From code 0 the lines start off, and waking them at 1 to 20 us steps stopped the run at tt and fast. Going down to code 0, the lines drain through leakage only: 84 nA still flowed 100 us after the change (0.008 LSB). | Code 0 is an operating point in each phase. |
+| Code 0 held for 3 us from power-up at the start of each staircase, then the edge to code 63 (a copy of the deck, `signoff sim signoff/mimsy.toml linearity --corner tt,slow,fast --samples 0`) | tt stopped at 3.166 us and fast at 3.33 us, "Timestep too small" naming node irefa: the edge from code 0 wakes the lines at once, as in the row above | One run at code 0 of its own, serving both phases. |
+| Code 0 held for 360 us after code 1 at the end of each staircase (the same command) | tt stopped at the edge from code 1 to 0 (4.073 ms, irefa) in both phases; slow and fast ran | As above. |
+| The pace source's corners every 100 ns in place of 20 ns up to 1.1 us, while the supplies rise (`signoff sim signoff/mimsy.toml linearity --corner tt,slow,fast -j 8`, 90 runs) | slow sample 15 stopped in its run at code 0 at 0.538 us, naming irefa; 71.8 CPU minutes for the 90 runs | The corners stay every 20 ns through the first 3 us. |
 | The settle figure read 1e-6 LSB where the current still moved by 0.1 LSB | It compared the two last points before the next code reached the channel, which both lie inside the next input edge. | The change is taken between the reading and the last point before it. |
 | Holds of 10 us + 160 us / code left cathodic code 15 0.0036 LSB from its operating point at tt, and the settle check stopped the run (0.012 LSB over the last step) | The cathodic current settles through two gate lines in series, which a last step of a few us does not cover at mid codes. | 40 us + 320 us / code; the last step then moves no code by more than 0.0008 LSB in any sample. |
 | The committed staircase with every hold made 8 times longer stopped with "timestep too small" at tt (1.0 ms) and slow (1.07 ms) | A stop of the same kind, in the cathodic staircase | Not used as a reference; the operating points above are. |

@@ -35,7 +35,10 @@ tried on the decks above. Where the operating point converged anyway they change
 at slow, and on commit 3de28ce, they did not remove the fallback. A nodeset on every node,
 copied from the fallback's own result, let Newton converge at once; the nodes of the bias, of
 the level shifters, of the dac, of the sink or of the source alone did not. The difficulty is
-spread over the analog nodes, not held by the latches, so the benches carry no nodesets.
+spread over the analog nodes, not held by the latches, so no bench carries nodesets written
+by hand. The stability bench solves each state's point once and then uses that same point,
+on every node, as the nodesets of the ac runs that follow from it (stability-bench.md), which
+is the one case in which nodesets converge at once.
 
 ## Defined start from zero supplies
 
@@ -141,7 +144,7 @@ their gates at the off rails, and the shorting switch is open. The sink's node b
 output cascodes (mid) follows out through the plain cascode, which is on. Every other node of
 the channel has a state of its own.
 
-The held-out bench of the review (dc supplies, the sequencer in d_cosim, a 100 Gohm switch in
+The open-lead case of the design review's DR-30 (dc supplies, the sequencer in d_cosim, a 100 Gohm switch in
 series with the electrode, the transient fallback off) converged at slow and fast and failed
 at tt by every method on the cells of commit 390b87a. On commit a90f5f8 the same deck converges
 at tt, slow and fast, with out at 3.24, 1.24 and 3.59 V: where the source's and the sink's

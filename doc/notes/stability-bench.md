@@ -59,12 +59,29 @@ Each ac analysis solves its own operating point, and from the zero start the dir
 iteration fails on this circuit, so ngspice falls back to dynamic gmin stepping. One
 operating point takes 1400 to 2600 iterations (5 to 8 s) with the options of
 signoff/mimsy.toml. Nodesets copied from the exact solution of the same point bring this
-down to about 60 iterations. Nodesets taken from another point (another code, phase or out
-level), or only part of the nodes (top-level nets, amplifier internals), did not help and
-sometimes took 5 to 20 times longer. ngspice has no control command that sets nodesets, so
-the bench does not reuse solutions. The operating point that each case checks is the one of
-its own voltage run, which `.option keepopinfo` leaves in a plot of its own (op1 after
-`destroy all`), so no separate `op` is run. One corner takes about 9 CPU minutes.
+down to 14 to 60 iterations. Nodesets taken from another point (another code, phase or out
+level), or only part of the nodes (the bias lines, the dac and the keep-alive), did not help:
+the direct iteration still failed after its 100 steps.
+
+ngspice has no control command that sets nodesets, and its `reset` re-loads the circuit that
+was loaded last, not the deck's file. The bench therefore works in two passes:
+
+1. For each state, code and out level, on the deck's own circuit: `alterparam`, `reset` and
+   `op` (gmin stepping as above); `wrnodev` saves the point, `listing r` writes the circuit
+   expanded at that state, and benches/nodeset.py writes the two together as a copy with one
+   `.nodeset` line a node and the run's `.temp`, which the listing leaves out. Every such point
+   comes before the first copy is loaded.
+2. For each group: `source` loads its copy, and its loops' ac runs follow as before; each
+   operating point then converges from the nodesets in a few Newton steps. `remcirc` drops the
+   copy and the file is deleted (about 12 MB each).
+
+The operating point that each case checks is still the one of its own voltage run, which
+`.option keepopinfo` leaves in a plot of its own (op1 after `destroy all`). On the tree of
+this change, `signoff sim signoff/mimsy.toml stability --corner tt` took 547 CPU s with an
+operating point from zero for every ac run and 212 CPU s in two passes (slow and fast
+together 384 CPU s), with every phase margin and crossover unchanged at tt, slow and fast
+(post.log compared line by line; the drain-level errors moved by 0.000001 mV). The log shows
+17 gmin-stepped points a corner, one a group, and none in the copies.
 
 Whether dynamic gmin stepping converges on this circuit turns on small changes anywhere in
 it. On a tree before commit a90f5f8, whose keepalive cell had two more devices, the cathodic
