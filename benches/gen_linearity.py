@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes benches/linearity.sp: in each phase, a transient from power-up at code 63 that steps
-the code down to 1, and one transient from power-up at code 0 for both phases."""
+"""Writes benches/linearity.sp: one transient from power-up at code 63 that steps the code down
+to 1 in the cathodic phase and then, after a gap in idle, again in the anodic phase, and one
+transient from power-up at code 0 for both phases."""
 
 import sys
 
@@ -9,11 +10,14 @@ EDGE = 2e-9
 LONGEST_STEP = 20 * US
 # at code 0 the channel clears both phases, so the output carries only its leakage from power-up
 # on, whichever phase is asked, and one run at code 0 serves both. It asks for the cathodic
-# phase and ends with the pace source's corners, before the keep-alive wakes the input sides
+# phase, which the phase inputs hold far past its end, and ends with the pace source's corners, before the keep-alive wakes the input sides
 # (4 us or more), since steps of microseconds across that wake stopped runs
 ZERO_RUN = 3 * US
-ZERO_PHASE = "cathodic"
 PHASES = ("cathodic", "anodic")
+# between the phases the channel idles: the cathodic phase ends, the code goes back to 63 half
+# way, and the anodic phase starts at the end, with both enables low in between, so that the
+# phase change is break before make and the code change falls in no phase
+GAP = 20 * US
 
 HEAD = """\
 mimsy channel, static linearity over 64 codes at vdd/2, both phases
@@ -41,9 +45,8 @@ xdrivers in0 in1 in2 in3 in4 in5 incath inanod inshort d0 d1 d2 d3 d4 d5 cathodi
 vout out outset 0
 eout outset 0 vdd 0 0.5
 
-* phase from the control block, switched by the gains
-eincath incath 0 vddl 0 1
-einanod inanod 0 vddl 0 0
+* phase inputs: cathodic through the first staircase, anodic through the second
+{phases}
 vinshort inshort 0 0
 
 * code inputs: the staircase of codes 63 down to 1 at gain 1, code 0 at gain 0
@@ -60,8 +63,8 @@ set wr_singlescale
 set wr_vecnames
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(cathodic) v(anodic) i(vout)
 
-* a phase switch inside a transient at this step length can stop it, and so can waking the
-* lines from code 0, so each phase has a transient down from code 63, and code 0 one of its own
+* waking the lines from code 0 inside a transient at this step length can stop it, so code 0
+* has a run of its own
 {runs}.endc
 .end
 """
@@ -98,25 +101,44 @@ def waveform(levels, times):
     return "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
 
 
-def deck():
+def timeline():
+    """Start of each code's hold in the staircase run, the time the cathodic phase ends and the
+    anodic phase starts, and the end of the run."""
     steps = schedule()
-    times = [0.0]
+    times, code_times = [0.0], []
     for index, (_, hold) in enumerate(steps):
         # the first code also waits out the power-up
         times.append(times[-1] + hold + (POWER_UP if index == 0 else 0.0))
+    cathodic_end = times[-1]
+    anodic_start = cathodic_end + GAP
+    # the anodic staircase: back to code 63 half way through the gap, and the first hold as long
+    # as the cathodic one from the phase's start
+    second = [cathodic_end + GAP / 2, anodic_start + steps[0][1] + POWER_UP]
+    for _, hold in steps[1:]:
+        second.append(second[-1] + hold)
+    return times[:-1] + second[:-1], cathodic_end, anodic_start, second[-1]
 
-    lines = [HEAD]
+
+def deck():
+    steps = schedule()
+    starts, cathodic_end, anodic_start, stop = timeline()
+    # the same codes in each phase; code 1 holds on into the gap's first half
+    codes = [code for code, _ in steps] * 2
+
+    phases = "\n".join([
+        f"vcathstair cathstair 0 pwl(0 {{vddl}} {cathodic_end / US:.9g}u {{vddl}} {(cathodic_end + EDGE) / US:.9g}u 0)",
+        "eincath incath 0 cathstair 0 1",
+        f"vanodstair anodstair 0 pwl(0 0 {anodic_start / US:.9g}u 0 {(anodic_start + EDGE) / US:.9g}u {{vddl}})",
+        "einanod inanod 0 anodstair 0 1"])
+    lines = [HEAD.replace("{phases}", phases)]
     for bit in range(6):
-        levels = [(code >> bit) & 1 for code, _ in steps]
-        lines.append(f"vin{bit} stair{bit} 0 pwl({waveform(levels, times)})")
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vin{bit} stair{bit} 0 pwl({waveform(levels, starts)})")
         lines.append(f"ein{bit} in{bit} 0 stair{bit} 0 1")
     runs = []
-    for phase, code in [(phase, "staircase") for phase in PHASES] + [(ZERO_PHASE, "zero")]:
-        enables = f"alter eincath gain={int(phase == 'cathodic')}\nalter einanod gain={int(phase == 'anodic')}\n"
-        gains = "\n".join(f"alter ein{bit} gain={int(code == 'staircase')}" for bit in range(6))
-        stop = times[-1] if code == "staircase" else ZERO_RUN
-        name = phase if code == "staircase" else "zero"
-        runs.append(RUN.format(gains=enables + gains, stop=stop / US, longest=LONGEST_STEP / US, name=name))
+    for name, gain, end in (("staircase", 1, stop), ("zero", 0, ZERO_RUN)):
+        gains = "\n".join(f"alter ein{bit} gain={gain}" for bit in range(6))
+        runs.append(RUN.format(gains=gains, stop=end / US, longest=LONGEST_STEP / US, name=name))
     return "\n".join(lines) + "\n" + TAIL.format(runs="".join(runs))
 
 

@@ -84,17 +84,19 @@ PHASES = ("anodic", "cathodic")
 
 
 def channel_state(table, row, threshold):
+    """The phase at the channel's inputs (None in idle, "both" with both enables high) and the code."""
     code = sum(1 << bit for bit in range(6) if table[f"v(d{bit})"][row] > threshold)
     enabled = [phase for phase in PHASES if table[f"v({phase})"][row] > threshold]
-    return (enabled[0] if len(enabled) == 1 else None), code
+    return ("both" if len(enabled) == 2 else enabled[0] if enabled else None), code
 
 
 def staircase(table, threshold, currents, changes):
     """Output current at the end of each code's hold, for each phase, from a transient.
 
     The code and the phase are read from the channel's own inputs, so a step is credited to
-    the code that reached the channel. Fills currents and the change of each current over the
-    last step of its hold, both from phase to a list by code.
+    the code that reached the channel; a hold in idle, between phases, is no step. Fills
+    currents and the change of each current over the last step of its hold, both from phase to
+    a list by code.
     """
     time, current = table["time"], table["i(vout)"]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
@@ -102,7 +104,7 @@ def staircase(table, threshold, currents, changes):
 
     # the run starts from zero supplies; the rows before one phase first reaches the channel
     # are the power-up, which is no step
-    first = next((row for row in range(len(time)) if channel_state(table, row, threshold)[0]), None)
+    first = next((row for row in range(len(time)) if channel_state(table, row, threshold)[0] in PHASES), None)
     if first is None:
         raise MeasureError("linearity: no phase ever enabled")
     start, state = first, channel_state(table, first, threshold)
@@ -112,9 +114,9 @@ def staircase(table, threshold, currents, changes):
             continue
         phase, code = state
         end = time[row - 1]
-        if end - time[start] >= SHORTEST_STEP:
-            if phase is None:
-                raise MeasureError(f"linearity: no single phase enabled from {time[start]:.4g} s")
+        if end - time[start] >= SHORTEST_STEP and phase is not None:
+            if phase not in PHASES:
+                raise MeasureError(f"linearity: both phases enabled from {time[start]:.4g} s")
             if currents[phase][code] is not None:
                 raise MeasureError(f"linearity: {phase} code {code} held twice")
             at = end - GUARD if row < len(time) else end
@@ -141,8 +143,7 @@ def code_currents(folder, vddl):
     currents = {phase: [None] * CODES for phase in PHASES}
     changes = {phase: [None] * CODES for phase in PHASES}
     columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
-    for phase in PHASES:
-        staircase(read_table(Path(folder) / f"linearity_{phase}.txt", columns), vddl / 2, currents, changes)
+    staircase(read_table(Path(folder) / "linearity_staircase.txt", columns), vddl / 2, currents, changes)
     # the channel clears both phases at code 0, so the one run at code 0 gives the code-0 current
     # of either phase, whichever it asks for
     zero = {phase: [None] * CODES for phase in PHASES}
@@ -209,12 +210,20 @@ def measure(bench, folder):
         figures["settle_lsb"] = settle
 
     elif bench == "balance":
-        table = read_table(folder / "balance.txt", ["anodic", "cathodic"])
-        if len(table["anodic"]) != 1:
-            raise MeasureError(f"balance: {len(table['anodic'])} rows, expected 1")
-        figures["mismatch_pct"] = balance(table["anodic"][0], table["cathodic"][0])
-        figures["anodic_ua"] = table["anodic"][0] * 1e6
-        figures["cathodic_ua"] = -table["cathodic"][0] * 1e6
+        # one transient at code 63, anodic then cathodic, each current at the end of its hold
+        columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
+        currents = {phase: [None] * CODES for phase in PHASES}
+        changes = {phase: [None] * CODES for phase in PHASES}
+        vddl = supply_from_environment("SIGNOFF_VDDL")
+        staircase(read_table(folder / "balance.txt", columns), vddl / 2, currents, changes)
+        held = sorted((phase, code) for phase in PHASES for code, value in enumerate(currents[phase])
+                      if value is not None)
+        if held != [("anodic", 63), ("cathodic", 63)]:
+            raise MeasureError(f"balance: the run held {held}, expected code 63 in each phase")
+        anodic, cathodic = currents["anodic"][63], currents["cathodic"][63]
+        figures["mismatch_pct"] = balance(anodic, cathodic)
+        figures["anodic_ua"] = anodic * 1e6
+        figures["cathodic_ua"] = -cathodic * 1e6
 
     else:
         raise MeasureError(f"unknown bench {bench}")

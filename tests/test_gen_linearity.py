@@ -20,15 +20,30 @@ class GeneratedLinearityTest(unittest.TestCase):
         for bit in range(6):
             level = r"\{vddl\}" if (first >> bit) & 1 else "0"
             self.assertRegex(deck, rf"(?m)^vin{bit} stair{bit} 0 pwl\(0u {level} ")
-            # gain 1 for each staircase, 0 for the one run at code 0
-            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=1$", deck)), 2)
+            # gain 1 for the staircase run, 0 for the run at code 0
+            self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=1$", deck)), 1)
             self.assertEqual(len(re.findall(rf"(?m)^alter ein{bit} gain=0$", deck)), 1)
         self.assertRegex(deck, r"(?m)^vvdd vdd 0 pwl\(0 0 ")
         self.assertRegex(deck, r"(?m)^vvddl vddl 0 pwl\(0 0 ")
         self.assertNotRegex(deck, r"(?m)^op$")
-        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 3)
-        for name in ("cathodic", "anodic", "zero"):
+        self.assertEqual(len(re.findall(r"(?m)^tran ", deck)), 2)
+        for name in ("staircase", "zero"):
             self.assertRegex(deck, rf"(?m)^wrdata linearity_{name}\.txt ")
+
+    def test_phases_apart_and_code_back_to_63_between(self):
+        starts, cathodic_end, anodic_start, stop = gen_linearity.timeline()
+        codes = [code for code, _ in gen_linearity.schedule()]
+        self.assertEqual(len(starts), 2 * len(codes))
+        self.assertAlmostEqual(anodic_start - cathodic_end, gen_linearity.GAP, places=12)
+        # the second staircase's code 63 starts inside the gap, its code 62 after the anodic
+        # phase's first hold, as long as the cathodic one from power-up
+        self.assertLess(cathodic_end, starts[len(codes)])
+        self.assertLess(starts[len(codes)], anodic_start)
+        self.assertAlmostEqual(starts[len(codes) + 1] - anodic_start, starts[1], places=12)
+        self.assertAlmostEqual(stop - anodic_start, cathodic_end, places=12)
+        deck = gen_linearity.deck()
+        self.assertRegex(deck, rf"(?m)^vcathstair cathstair 0 pwl\(0 \{{vddl\}} {cathodic_end / 1e-6:.9g}u ")
+        self.assertRegex(deck, rf"(?m)^vanodstair anodstair 0 pwl\(0 0 {anodic_start / 1e-6:.9g}u 0 ")
 
     def test_low_codes_wait_longer(self):
         self.assertGreater(gen_linearity.dwell(1), 4 * gen_linearity.dwell(32))

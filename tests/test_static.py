@@ -70,14 +70,39 @@ def mirrored(codes):
     return [2 * codes[0] - value for value in codes]
 
 
+def staircase_rows(anodic, cathodic, vddl=1.2, **options):
+    """The staircase run as the linearity bench writes it: the cathodic staircase from power-up,
+    a gap in idle in which the code goes back to 63, then the anodic staircase; options apply to
+    the anodic one."""
+    rows = linearity_rows("cathodic", cathodic, vddl)
+    gap = rows[-1][0] + 0.5e-6
+    rows.append(state_row(gap, None, 1, 0.0, vddl))
+    rows.append(state_row(gap + 10e-6, None, 63, 0.0, vddl))
+    # the anodic staircase without its power-up, from the end of the gap
+    anodic_rows = linearity_rows("anodic", anodic, vddl, **options)[3:]
+    offset = gap + 20e-6 - anodic_rows[0][0]
+    return rows + [[row[0] + offset] + row[1:] for row in anodic_rows]
+
+
 def write_linearity(folder, anodic, cathodic, zero=None, **options):
-    """The three files of a linearity run; options apply to the anodic staircase. The one run at
+    """The two files of a linearity run; options apply to the anodic staircase. The one run at
     code 0 asks for the cathodic phase, as the bench does, and carries zero, by default the
     anodic code 0 (the channel has one code-0 current, whichever phase is asked)."""
     zero = anodic[0] if zero is None else zero
     write(folder, "linearity_zero.txt", LINEARITY_HEADER, zero_rows("cathodic", zero))
-    write(folder, "linearity_anodic.txt", LINEARITY_HEADER, linearity_rows("anodic", anodic, **options))
-    write(folder, "linearity_cathodic.txt", LINEARITY_HEADER, linearity_rows("cathodic", cathodic))
+    write(folder, "linearity_staircase.txt", LINEARITY_HEADER, staircase_rows(anodic, cathodic, **options))
+
+
+def balance_rows(anodic, cathodic, vddl=1.2):
+    """The balance run: power-up in the anodic phase at code 63 to 30 us, 1 us in idle, then the
+    cathodic phase to 60 us, each current settling towards its value."""
+    rows = power_up_rows("anodic", 63, vddl)
+    for time, share in ((1e-6, 0.5), (3e-6, 0.9), (10e-6, 1.0), (30e-6, 1.0)):
+        rows.append(state_row(time, "anodic", 63, share * anodic, vddl))
+    rows.append(state_row(30.002e-6, None, 63, 0.0, vddl))
+    for time, share in ((31.002e-6, 0.5), (33e-6, 0.9), (40e-6, 1.0), (60e-6, 1.0)):
+        rows.append(state_row(time, "cathodic", 63, share * cathodic, vddl))
+    return rows
 
 
 LINEARITY_HEADER = ["time"] + [f"v(d{bit})" for bit in range(6)] + ["v(cathodic)", "v(anodic)", "i(vout)"]
@@ -199,6 +224,11 @@ class Files(unittest.TestCase):
             figures[name] = float(value)
         return status, figures
 
+    def assert_staircase_fails(self, rows):
+        """The linearity measure fails on these staircase rows, with an ideal run at code 0."""
+        write(self.path, "linearity_staircase.txt", LINEARITY_HEADER, rows)
+        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
     def test_linearity_file_worse_phase(self):
         anodic = ideal_codes()
         cathodic = [anodic[0] - (code * LSB + (0.3 * LSB if code == 10 else 0.0)) for code in range(64)]
@@ -239,8 +269,8 @@ class Files(unittest.TestCase):
     def test_linearity_missing_code_fails(self):
         anodic = ideal_codes()
         write_linearity(self.path, anodic, mirrored(anodic))
-        rows = linearity_rows("anodic", anodic)
-        write(self.path, "linearity_anodic.txt", LINEARITY_HEADER, rows[:-5])
+        rows = staircase_rows(anodic, mirrored(anodic))
+        write(self.path, "linearity_staircase.txt", LINEARITY_HEADER, rows[:-5])
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_code_zero_fails(self):
@@ -261,20 +291,36 @@ class Files(unittest.TestCase):
         write(self.path, "linearity_zero.txt", LINEARITY_HEADER, rows)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
-    def test_missing_phase_file_fails(self):
+    def test_missing_staircase_file_fails(self):
         anodic = ideal_codes()
         write_linearity(self.path, anodic, mirrored(anodic))
-        (Path(self.path) / "linearity_cathodic.txt").unlink()
+        (Path(self.path) / "linearity_staircase.txt").unlink()
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_missing_phase_fails(self):
+        # a staircase run that stops in the gap, before the anodic phase
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, mirrored(anodic))
+        rows = linearity_rows("cathodic", mirrored(anodic))
+        rows.append(state_row(rows[-1][0] + 0.5e-6, None, 1, 0.0, 1.2))
+        self.assert_staircase_fails(rows)
+
+    def test_both_phases_in_a_hold_fail(self):
+        anodic = ideal_codes()
+        write_linearity(self.path, anodic, mirrored(anodic))
+        rows = staircase_rows(anodic, mirrored(anodic))
+        # the anodic enable high with the cathodic one through the end of cathodic code 1
+        gap = next(index for index, row in enumerate(rows) if row[0] > 1e-6 and row[7] == 0 and row[8] == 0)
+        rows[gap - 2][8] = rows[gap - 1][8] = 1.2
+        self.assert_staircase_fails(rows)
 
     def test_code_zero_in_staircase_fails(self):
         anodic = ideal_codes()
         write_linearity(self.path, anodic, mirrored(anodic))
-        rows = linearity_rows("anodic", anodic)
+        rows = staircase_rows(anodic, mirrored(anodic))
         rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
         rows.append(state_row(rows[-1][0] + 1e-6, "anodic", 0, anodic[0], 1.2))
-        write(self.path, "linearity_anodic.txt", LINEARITY_HEADER, rows)
-        self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+        self.assert_staircase_fails(rows)
 
     def test_linearity_stuck_bit_fails(self):
         anodic = ideal_codes()
@@ -313,32 +359,51 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(figures["body_pct"], 100 * 40e-9 / 630e-6, places=8)
 
     def test_balance_file(self):
-        write(self.path, "balance.txt", ["v-sweep", "anodic", "cathodic"], [[63, 636.3e-6, -630e-6]])
-        status, figures = self.run_main("balance", {})
+        write(self.path, "balance.txt", LINEARITY_HEADER, balance_rows(636.3e-6, -630e-6))
+        status, figures = self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["mismatch_pct"], 1.0, places=5)
+        self.assertAlmostEqual(figures["anodic_ua"], 636.3, places=5)
+        self.assertAlmostEqual(figures["cathodic_ua"], 630.0, places=5)
+
+    def test_balance_reads_the_end_of_each_phase(self):
+        # each phase rises through half and nine tenths of its current before it settles
+        rows = balance_rows(630e-6, -630e-6)
+        write(self.path, "balance.txt", LINEARITY_HEADER, rows)
+        status, figures = self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["mismatch_pct"], 0.0, places=6)
+
+    def test_balance_without_a_phase_fails(self):
+        rows = [row for row in balance_rows(630e-6, -630e-6) if row[0] < 30.5e-6]
+        write(self.path, "balance.txt", LINEARITY_HEADER, rows)
+        self.assertEqual(self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})[0], 1)
+
+    def test_balance_at_another_code_fails(self):
+        rows = balance_rows(630e-6, -630e-6)
+        for row in rows[-3:]:
+            row[6] = 0.0
+        write(self.path, "balance.txt", LINEARITY_HEADER, rows)
+        self.assertEqual(self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_file_fails(self):
-        self.assertEqual(self.run_main("balance", {})[0], 1)
+        self.assertEqual(self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})[0], 1)
         self.assertEqual(self.run_main("linearity", {"SIGNOFF_VDDL": "1.2"})[0], 1)
         self.assertEqual(self.run_main("source_compliance", {"SIGNOFF_VDD": "3.3"})[0], 1)
 
     def test_missing_column_fails(self):
-        write(self.path, "balance.txt", ["v-sweep", "anodic"], [[63, 630e-6]])
-        self.assertEqual(self.run_main("balance", {})[0], 1)
+        write(self.path, "balance.txt", LINEARITY_HEADER[:-1], [row[:-1] for row in balance_rows(630e-6, -630e-6)])
+        self.assertEqual(self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})[0], 1)
         write(self.path, "compliance.txt", ["v-sweep", "voltage", "current"],
               [[0.5, 0.5, -630e-6], [1.65, 1.65, -630e-6], [2.8, 2.8, -630e-6]])
         self.assertEqual(self.run_main("sink_compliance", {"SIGNOFF_VDD": "3.3"})[0], 1)
 
     def test_garbled_row_fails(self):
-        (Path(self.path) / "balance.txt").write_text("v-sweep anodic cathodic\n63 6.3e-4 -6.3e-4x\n")
-        self.assertEqual(self.run_main("balance", {})[0], 1)
-        (Path(self.path) / "balance.txt").write_text("v-sweep anodic cathodic\n63 6.3e-4\n")
-        self.assertEqual(self.run_main("balance", {})[0], 1)
-        (Path(self.path) / "balance.txt").write_text("v-sweep anodic cathodic\n63 nan -6.3e-4\n")
-        self.assertEqual(self.run_main("balance", {})[0], 1)
-        (Path(self.path) / "balance.txt").write_text("v-sweep anodic cathodic\n")
-        self.assertEqual(self.run_main("balance", {})[0], 1)
+        header = " ".join(LINEARITY_HEADER)
+        rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in balance_rows(630e-6, -630e-6))
+        for broken in (rows + "x\n", rows + "\n1e-3 0 0\n", rows.replace("6.300000000e-04", "nan", 1) + "\n", ""):
+            (Path(self.path) / "balance.txt").write_text(header + "\n" + broken)
+            self.assertEqual(self.run_main("balance", {"SIGNOFF_VDDL": "1.2"})[0], 1)
 
     def test_missing_supply_fails(self):
         write(self.path, "compliance.txt", ["v-sweep", "voltage", "current"],
