@@ -430,8 +430,8 @@ broken in the states and at the codes that the bench left out.
        xin, and the bench broke each input loop only in its own phase.
      - Each return's off switch is a weak device of about 70 kohm (49 to 108 kohm over the
        corners), behind which the loop no longer sees the dummy; both returns redrawn
-       (doc/notes/input-loop-states.md). The input loops now read at least 65.6 degrees
-       outside their own phase.
+       (doc/notes/input-loop-states.md). The input loops now read at least 65.58 degrees
+       outside their own phase (srcin, fast; .ci/run on commit fbb98dd).
      - phase_margin on the stability bench, which breaks every loop in every state that
        closes it at codes 0, 1 and 63, every corner; charge_code1 and turn_on_peak.
    * - DR-28

@@ -66,3 +66,16 @@ The longer channels raise the saturation voltage. Every mirror drain is still re
 the same level (vrn, vrp), and the operating-point listing (operating-points.md) gives the
 margin vds - vdsat of each mirror device. The sink mirror keeps 50 mV at the fast corner,
 which is the plan's figure.
+
+## One transient for both phases
+
+The balance bench first ran one transient from power-up for each phase and read the current
+at its end (60 us). It now runs one: anodic at code 63 from power-up to 30 us, 1 us in idle
+(break before make), then cathodic to 60 us, and measure/static.py reads each current 20 ns
+before its phase ends, with the linearity bench's code (linearity-staircase.md). That takes
+out one of the two power-ups, which cost about 680 time points each against some 20 for the
+rest of a run. `signoff sim signoff/mimsy.toml balance --corner tt,slow,fast -j 2` ran all 90
+samples through (13.2 CPU minutes, beside the linearity bench's 90 runs). In the five samples
+compared with the `.ci/run` on commit aea5c64 (slow samples 1, 2, 3, 23 and 24), the anodic
+current read 0.004 uA higher at 30 us than the earlier run read at 60 us, the cathodic
+current within 0.001 uA, and mismatch_pct moved by 0.0006 points at most.

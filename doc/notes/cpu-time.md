@@ -21,6 +21,8 @@ while other runs shared it.
 | channel, power-up, fingers joined (commit e95ef94) | tt, slow, fast | 54, 52, 48 |
 | channel_code1, power-up, fingers joined (commit e95ef94) | tt, slow, fast | 128, 123, 121 |
 | startup (commit aea87f0) | tt, slow, fast | 13, 12, 10 |
+| stability, every loop in every state at codes 0, 1 and 63, an operating point from zero for each of the 78 ac runs | tt | 547 |
+| the same, each state's operating point once and then as nodesets (commit aea5c64, stability-bench.md) | tt; slow and fast together | 212; 384 |
 
 The linearity bench was first a DC sweep of 128 operating points. Every code step flips a
 level-shifter latch, which Newton can't follow from the previous point, so nearly every
@@ -32,16 +34,41 @@ truncation-error check off, which cuts the cost of an edge from about 150 time p
 
 ## CI
 
-`.ci/run` on commit 1eb7ecb, on a clean clone with an empty HOME, on this machine's 8 cores:
-wall time 12 min 6 s, CPU time 85.9 min, as it printed. The `signoff run` of
-signoff/mimsy.toml took 691 s of that wall time. Both are within the 30 minutes on 8 cores
-and the 150 CPU minutes of DR-14; on 2 cores the same 85.9 CPU minutes would take about 45
-minutes.
+`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores, as it printed:
 
-By the single runs above, the 83 linearity runs that finish account for about 53 CPU
-minutes, balance for about 16, stability for about 11 and channel_code1 for about 6. These
-add up to more than the measured total, since the single runs shared the machine with others
-and were read on other commits; the linearity bench is still the largest part.
+| Commit | Wall time | CPU time | Verdict |
+|---|---|---|---|
+| 1eb7ecb | 12 min 6 s | 85.9 min | not recorded here |
+| 2abaec2 | 25 min 15 s | 142.2 min | SIGNOFF PASS |
+| 298f0a9 | 23 min 46 s | 164.1 min | SIGNOFF PASS |
+| aea5c64 | 24 min 46 s | 170.8 min | SIGNOFF PASS |
+| fbb98dd | 19 min 43 s | 135.3 min | SIGNOFF PASS |
+
+The limits are 30 minutes on 8 cores and 150 CPU minutes (DR-14); on 2 cores the 135.3 CPU
+minutes of commit fbb98dd would take at least 68 minutes. Commit 298f0a9 broke every loop in every
+state at codes 0, 1 and 63 (39 cases, 78 ac runs a corner, each with its own operating point)
+and ran four power-up transients in each linearity sample. Commit aea5c64 ran one code-0 run
+for both phases and the stability bench in two passes (stability-bench.md); commit fbb98dd ran
+both phases' staircases in one transient and the balance bench's two phases in one
+(linearity-staircase.md, balance-mismatch.md).
+
+The sum of the run times of each bench's runs in the run folders, in minutes (a run's time is
+from its deck to its last file, so it counts waiting for a core as well):
+
+| Bench | Runs | 298f0a9 | aea5c64 | fbb98dd |
+|---|---|---|---|---|
+| linearity | 90 | 80.2 | 85.5 | 67.2 |
+| balance | 90 | 17.3 | 21.6 | 11.5 |
+| stability | 3 | 24.4 | 9.8 | 9.7 |
+| model | 3 | 11.7 | 14.3 | 12.2 |
+| channel_code1 | 3 | 10.2 | 13.6 | 11.8 |
+| channel | 3 | 3.9 | 5.1 | 4.7 |
+| model_weights | 3 | 2.9 | 3.2 | 2.9 |
+| plain_op | 3 | 2.5 | 3.3 | 2.7 |
+
+The same work does not take the same time on every run: the balance bench, unchanged between
+commits 298f0a9 and aea5c64, took 17.3 and 21.6 minutes, and channel_code1 10.2 and 13.6. The
+margin of fbb98dd's 135.3 CPU minutes to the limit, about 10 %, is of the size of that spread.
 
 ## Earlier
 

@@ -13,12 +13,12 @@ anodic current as positive and cathodic current as negative.
 |---|---|---|---|
 | sink_compliance | dc vout 0.5 to vdd - 0.5, 40 steps | compliance.txt | voltage, current, body_outs, body_outc |
 | source_compliance | the same, anodic | compliance.txt | voltage, current |
-| linearity | op at code 0 and a transient staircase from code 63 to 1, in each phase | linearity_zero.txt, linearity_cathodic.txt, linearity_anodic.txt | code, anodic, cathodic; time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
-| balance | op in each phase at code 63 | balance.txt | anodic, cathodic |
+| linearity | a transient from power-up that steps the code from 63 down to 1 in the cathodic phase and again in the anodic phase, and one from power-up at code 0 (linearity-staircase.md) | linearity_staircase.txt, linearity_zero.txt | time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
+| balance | a transient from power-up at code 63, anodic to 30 us, 1 us in idle, then cathodic to 60 us | balance.txt | time, v(d0) to v(d5), v(cathodic), v(anodic), i(vout) |
 
 measure/static.py reads the files in the run folder and prints the figures. It fails on a
 missing file or column, a garbled or non-finite row, a sweep that does not cover 0.5 V to
-vdd - 0.5 V, a code that is never held or held twice in a phase, a code whose current still
+vdd - 0.5 V, a hold with both enables high, a code that is never held or held twice in a phase, a code whose current still
 moves by more than 0.01 LSB over the last step of its hold, and a current of the wrong sign
 for its phase.
 

@@ -2,13 +2,16 @@
 
 ## Design
 
-benches/gen_linearity.py writes benches/linearity.sp. The deck runs three transients, each from
+benches/gen_linearity.py writes benches/linearity.sp. The deck runs two transients, each from
 zero supplies:
 
-1. and 2. a staircase in each phase, cathodic first and then anodic: the supplies rise in 1 us
-   with code 63 on the inputs, code 63 is held for 85 us, and the code then steps down to 1,
-   one code change per hold;
-3. code 0: the supplies rise in 1 us with code 0 on the inputs and the cathodic phase asked
+1. the staircase: the supplies rise in 1 us with code 63 on the inputs and the cathodic phase
+   asked for, code 63 is held for 85 us, and the code then steps down to 1, one code change per
+   hold. The cathodic phase then ends, and the channel idles for 20 us: code 1 for 10 us, then
+   code 63 for 10 us, so that the phase change is break before make and the code change falls
+   in no phase. The anodic phase then starts at code 63, held for 85 us, and the code steps down
+   to 1 again with the same holds. The run is 8.17 ms long.
+2. code 0: the supplies rise in 1 us with code 0 on the inputs and the cathodic phase asked
    for, and the current at 3 us is the channel's current at code 0 in either phase. At code 0
    the channel clears both phase enables (code-zero.md), so the phase asked for reaches no
    output stage, and one run serves both phases.
@@ -16,8 +19,8 @@ zero supplies:
 The phase and the code reach the channel through the sg13g2_buf_2 drivers and the channel's
 own level shifters in every run. The bit sources carry the staircase with 2 ns edges; the
 drivers' inputs follow them through voltage-controlled sources whose gain the control block
-sets to 1 for a staircase and to 0 for code 0, and the phase inputs follow vddl through two
-more, one at gain 1 and one at 0. The output is held at vdd/2 through a source that follows
+sets to 1 for the staircase and to 0 for code 0, and the phase inputs follow two more
+piecewise-linear sources, with 2 ns edges as well. The output is held at vdd/2 through a source that follows
 vdd. The operating point at time zero, with every node at 0 V, converges at once
 (operating-point-convergence.md).
 
@@ -27,7 +30,7 @@ is 40 us + 320 us / code (45 us at code 63, 360 us at code 1), so every hold end
 5 to 20 us, far longer than any settling of the lines, and the current at its end is the
 operating point of that code to within the Newton tolerance. Through the first 3 us a source
 with corners every 20 ns holds the step short, since steps of a microsecond across the bias's
-start stop the run (operating-point-convergence.md). One staircase is 4.07 ms long. Commit
+start stop the run (operating-point-convergence.md). One phase's staircase is 4.07 ms long. Commit
 ccd6ed7 tried edges of 20 ns: a run at tt took 49.9 CPU s in place of 57.9 s, with DNL and INL
 unchanged to four digits (`signoff sim signoff/mimsy.toml linearity --samples 0 --corner tt`),
 but in the `.ci/run` on that commit 17 of the 90 mismatch runs stopped on a code edge (tt
@@ -39,13 +42,16 @@ sides some 4 to 20 us after power-up, and steps of microseconds across that wake
 (code-zero.md). At 3 us the output still carries 15, 49 and 25 nA of its power-up transient at
 tt, slow and fast, 0.005 LSB at most, against 2.3 nA at 10 us at tt.
 
-measure/static.py reads the three files. In each it skips the power-up, the rows before one
+measure/static.py reads the two files. In each it skips the power-up, the rows before one
 phase first reaches the channel, and takes each current 20 ns before the next code reaches
 the channel, or at the end of the run, and also the change of that current over the last step
 of its hold. settle_lsb is the largest such change in LSB, and a change above 0.01 LSB fails
 the run. Missing or garbled files, a run in which no phase is enabled, codes never held or held
-twice, and currents of the wrong sign fail as well. The run at code 0 must hold code 0 in one
-phase and nothing else, and its current and change stand as code 0 of both phases.
+twice, a hold with both enables high, and currents of the wrong sign fail as well; a hold
+in idle, with both enables low, is the gap between the phases and no step. The run at code 0
+must hold code 0 in one phase and nothing else, and its current and change stand as code 0 of
+both phases. The balance bench reads its one transient (anodic at code 63 to 30 us, 1 us in
+idle, cathodic to 60 us) with the same code.
 
 ## Cost
 
@@ -62,7 +68,9 @@ User CPU seconds of `signoff sim signoff/mimsy.toml linearity --corner C --sampl
 
 The staircase itself takes about 1500 time points and 3.1 Newton iterations a point; the
 power-up through the 20 ns corners takes about 680 points in each run, which was 2700 of
-the 5700 points of a sample while each phase had a run of its own at code 0. The
+the 5700 points of a sample while each phase had a run of its own at code 0. With one
+staircase run for both phases and one run at code 0, a sample takes about 4370 points (3695
+and 677 at tt sample 1), against 4995 with a staircase run for each phase (two runs of 2159). The
 operating points of the earlier bench took 6300 Newton iterations at code 0 and about 1600
 at code 63 in each phase. The joined fingers (one device for each of the sink core's
 transistors, channel-benches note in sink-joined-fingers.md) cut the cost of an iteration.
@@ -75,8 +83,14 @@ rest of the rise since commit e95ef94 was not traced to a part; the drawn source
 extracted netlists carry more nodes than its schematics, came in between. In the `.ci/run` on commit 2abaec2
 the whole CI took 142.2 CPU minutes. In the `.ci/run` on commit 298f0a9 (SIGNOFF PASS) the
 whole CI took 164.1 CPU minutes, of which the 90 linearity runs, then four transients each,
-took about 80 (the sum of their run times); one run at code 0 for both phases takes out one
-of the four power-ups (cpu-time.md).
+took about 80 (the sum of their run times). One run at code 0 for both phases and then one
+staircase run for both phases take out two of the four power-ups (cpu-time.md).
+
+The staircase run with both phases was first run over every sample with
+`signoff sim signoff/mimsy.toml linearity --corner tt,slow,fast -j 6` (76.8 CPU minutes, with
+the balance bench's 90 runs beside it on the other two cores): all 90 ran through, and against
+the runs of the `.ci/run` on commit aea5c64, a staircase run for each phase, every sample's
+DNL moved by 2e-7 LSB at most, its INL by 5.5e-6 LSB and its LSB by 0.00001 uA.
 
 ## Comparison
 
@@ -290,7 +304,7 @@ second order.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Both phases at each code in one transient stopped with "timestep too small" at tt, 0.16 us after the phase change at code 61 | A stop of the same kind, in a Newton solve across a phase change at steps of tens of ns | Each phase has its own transient, so no phase changes inside one. |
+| Both phases at each code in one transient stopped with "timestep too small" at tt, 0.16 us after the phase change at code 61 | A stop of the same kind, in a Newton solve across a phase change at steps of tens of ns | Each phase had its own transient, so that no phase changed inside one. The staircase run now changes phase once, at code 1 and through 20 us in idle, and all 90 runs of the mismatch bench ran through it (above). |
 | Code 0 inside the transient stopped the run, and where it did not, read high | From code 0 the lines start off, and waking them at 1 to 20 us steps stopped the run at tt and fast. Going down to code 0, the lines drain through leakage only: 84 nA still flowed 100 us after the change (0.008 LSB). | Code 0 is an operating point in each phase. |
 | Code 0 held for 3 us from power-up at the start of each staircase, then the edge to code 63 (a copy of the deck, `signoff sim signoff/mimsy.toml linearity --corner tt,slow,fast --samples 0`) | tt stopped at 3.166 us and fast at 3.33 us, "Timestep too small" naming node irefa: the edge from code 0 wakes the lines at once, as in the row above | One run at code 0 of its own, serving both phases. |
 | Code 0 held for 360 us after code 1 at the end of each staircase (the same command) | tt stopped at the edge from code 1 to 0 (4.073 ms, irefa) in both phases; slow and fast ran | As above. |

@@ -148,7 +148,8 @@ The open-lead case of the design review's DR-30 (dc supplies, the sequencer in d
 series with the electrode, the transient fallback off) converged at slow and fast and failed
 at tt by every method on the cells of commit 390b87a. On commit a90f5f8 the same deck converges
 at tt, slow and fast, with out at 3.24, 1.24 and 3.59 V: where the source's and the sink's
-leakages meet, and the sequencer at time zero holds code 0. A copy of plain_op with the lead
+leakages meet, and the sequencer at time zero holds code 0; `make open-lead` on commit fbb98dd
+gave the same three levels. A copy of plain_op with the lead
 open and no other path on out, at codes 0, 1, 21 and 63, failed at tt at code 1 and converged
 at every other code and corner on the same commit, so a point with out held by leakage alone
 converges by chance.
