@@ -121,8 +121,10 @@ The drawn cells pass drc, lvs and their own rows in `signoff run signoff/mimsy_c
 the settling of each return's dummy). All four planted faults are caught: an unregulated sink
 output by sink_flatness, an open LSB unit in the DAC layout by lvs, an open unit of the top
 bit in the DAC layout by model_dnl, and a cathodic phase one cycle short by sequencer_bench.
-That CI run took 19 min 43 s and 135.3 CPU minutes on 8 cores, as it printed
-(doc/notes/cpu-time.md).
+That CI run took 19 min 43 s and 135.3 CPU minutes on 8 cores, as it printed. A second
+`.ci/run`, on commit 7819047, which changed documents only, ended in SIGNOFF PASS for both
+configurations in 21 min 35 s and 148.9 CPU minutes: within the 150 CPU minutes, with a margin
+of the size of the spread between runs (doc/notes/cpu-time.md).
 
 ## Use
 

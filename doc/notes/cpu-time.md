@@ -43,6 +43,7 @@ truncation-error check off, which cuts the cost of an edge from about 150 time p
 | 298f0a9 | 23 min 46 s | 164.1 min | SIGNOFF PASS |
 | aea5c64 | 24 min 46 s | 170.8 min | SIGNOFF PASS |
 | fbb98dd | 19 min 43 s | 135.3 min | SIGNOFF PASS |
+| 7819047 (documents only since fbb98dd) | 21 min 35 s | 148.9 min | SIGNOFF PASS |
 
 The limits are 30 minutes on 8 cores and 150 CPU minutes (DR-14); on 2 cores the 135.3 CPU
 minutes of commit fbb98dd would take at least 68 minutes. Commit 298f0a9 broke every loop in every
@@ -55,20 +56,25 @@ both phases' staircases in one transient and the balance bench's two phases in o
 The sum of the run times of each bench's runs in the run folders, in minutes (a run's time is
 from its deck to its last file, so it counts waiting for a core as well):
 
-| Bench | Runs | 298f0a9 | aea5c64 | fbb98dd |
-|---|---|---|---|---|
-| linearity | 90 | 80.2 | 85.5 | 67.2 |
-| balance | 90 | 17.3 | 21.6 | 11.5 |
-| stability | 3 | 24.4 | 9.8 | 9.7 |
-| model | 3 | 11.7 | 14.3 | 12.2 |
-| channel_code1 | 3 | 10.2 | 13.6 | 11.8 |
-| channel | 3 | 3.9 | 5.1 | 4.7 |
-| model_weights | 3 | 2.9 | 3.2 | 2.9 |
-| plain_op | 3 | 2.5 | 3.3 | 2.7 |
+| Bench | Runs | 298f0a9 | aea5c64 | fbb98dd | 7819047 |
+|---|---|---|---|---|---|
+| linearity | 90 | 80.2 | 85.5 | 67.2 | 74.0 |
+| balance | 90 | 17.3 | 21.6 | 11.5 | 12.2 |
+| stability | 3 | 24.4 | 9.8 | 9.7 | 9.7 |
+| model | 3 | 11.7 | 14.3 | 12.2 | 14.8 |
+| channel_code1 | 3 | 10.2 | 13.6 | 11.8 | 13.5 |
+| channel | 3 | 3.9 | 5.1 | 4.7 | 4.5 |
+| model_weights | 3 | 2.9 | 3.2 | 2.9 | 3.4 |
+| plain_op | 3 | 2.5 | 3.3 | 2.7 | 3.4 |
 
 The same work does not take the same time on every run: the balance bench, unchanged between
-commits 298f0a9 and aea5c64, took 17.3 and 21.6 minutes, and channel_code1 10.2 and 13.6. The
-margin of fbb98dd's 135.3 CPU minutes to the limit, about 10 %, is of the size of that spread.
+commits 298f0a9 and aea5c64, took 17.3 and 21.6 minutes, and channel_code1 10.2 and 13.6; the
+whole CI, with the same benches on fbb98dd and 7819047, took 135.3 and 148.9 CPU minutes. Both
+are within the limit, but by 1 % in the second run: the spread between runs is as large as
+the margin. The largest part left is the clock of the sequencer benches: channel_code1 keeps
+about 28,000 time points over its 608 us, some 23 at each edge of the 1 MHz clock, whose
+analog source sets a breakpoint at every edge although the channel sees only the sequencer's
+outputs.
 
 ## Earlier
 
