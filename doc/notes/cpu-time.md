@@ -71,10 +71,11 @@ The same work does not take the same time on every run: the balance bench, uncha
 commits 298f0a9 and aea5c64, took 17.3 and 21.6 minutes, and channel_code1 10.2 and 13.6; the
 whole CI, with the same benches on fbb98dd and 7819047, took 135.3 and 148.9 CPU minutes. Both
 are within the limit, but by 1 % in the second run: the spread between runs is as large as
-the margin. The largest part left is the clock of the sequencer benches: channel_code1 keeps
-about 28,000 time points over its 608 us, some 23 at each edge of the 1 MHz clock, whose
-analog source sets a breakpoint at every edge although the channel sees only the sequencer's
-outputs.
+the margin. One part not yet reduced: channel_code1 writes about 28,000 time points over its
+608 us (28,258 to 28,787 in the run on 7819047), 23 for each edge of the 1 MHz sequencer clock
+on average, and the clock's pulse source puts a breakpoint at every edge although the channel
+sees only the sequencer's outputs; how many of the points those breakpoints cause was not
+traced.
 
 ## Earlier
 
