@@ -10,8 +10,9 @@ EDGE = 2e-9
 LONGEST_STEP = 20 * US
 # at code 0 the channel clears both phases, so the output carries only its leakage from power-up
 # on, whichever phase is asked, and one run at code 0 serves both. It asks for the cathodic
-# phase, which the phase inputs hold far past its end, and ends with the pace source's corners, before the keep-alive wakes the input sides
-# (4 us or more), since steps of microseconds across that wake stopped runs
+# phase, which the phase inputs hold far past its end, and ends with the pace source's corners,
+# before the keep-alive wakes the input sides (4 us or more), since steps of microseconds across
+# that wake stopped runs
 ZERO_RUN = 3 * US
 PHASES = ("cathodic", "anodic")
 # between the phases the channel idles: the cathodic phase ends, the code goes back to 63 half
@@ -105,7 +106,7 @@ def timeline():
     """Start of each code's hold in the staircase run, the time the cathodic phase ends and the
     anodic phase starts, and the end of the run."""
     steps = schedule()
-    times, code_times = [0.0], []
+    times = [0.0]
     for index, (_, hold) in enumerate(steps):
         # the first code also waits out the power-up
         times.append(times[-1] + hold + (POWER_UP if index == 0 else 0.0))

@@ -81,6 +81,8 @@ GUARD = 20e-9
 # largest change of a code's current over the last step of its hold
 SETTLED_LSB = 0.01
 PHASES = ("anodic", "cathodic")
+# what the linearity and balance benches write of each transient
+TRANSIENT_COLUMNS = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
 
 
 def channel_state(table, row, threshold):
@@ -138,18 +140,23 @@ def unsettled(changes, lsb):
     return max((change / lsb, code) for code, change in enumerate(changes) if change is not None)
 
 
-def code_currents(folder, vddl):
-    """Current and last-step change of every code in each phase, from the linearity runs."""
+def transient_currents(path, vddl):
+    """Current and last-step change of each phase and code that one transient file holds, and
+    the (phase, code) pairs held."""
     currents = {phase: [None] * CODES for phase in PHASES}
     changes = {phase: [None] * CODES for phase in PHASES}
-    columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
-    staircase(read_table(Path(folder) / "linearity_staircase.txt", columns), vddl / 2, currents, changes)
+    staircase(read_table(path, TRANSIENT_COLUMNS), vddl / 2, currents, changes)
+    held = sorted((phase, code) for phase in PHASES for code, value in enumerate(currents[phase])
+                  if value is not None)
+    return currents, changes, held
+
+
+def code_currents(folder, vddl):
+    """Current and last-step change of every code in each phase, from the linearity runs."""
+    currents, changes, _ = transient_currents(Path(folder) / "linearity_staircase.txt", vddl)
     # the channel clears both phases at code 0, so the one run at code 0 gives the code-0 current
     # of either phase, whichever it asks for
-    zero = {phase: [None] * CODES for phase in PHASES}
-    zero_changes = {phase: [None] * CODES for phase in PHASES}
-    staircase(read_table(Path(folder) / "linearity_zero.txt", columns), vddl / 2, zero, zero_changes)
-    held = [(phase, code) for phase in PHASES for code, value in enumerate(zero[phase]) if value is not None]
+    zero, zero_changes, held = transient_currents(Path(folder) / "linearity_zero.txt", vddl)
     if len(held) != 1 or held[0][1] != 0:
         raise MeasureError(f"linearity: the run at code 0 held {held}, expected code 0 in one phase")
     asked = held[0][0]
@@ -211,13 +218,8 @@ def measure(bench, folder):
 
     elif bench == "balance":
         # one transient at code 63, anodic then cathodic, each current at the end of its hold
-        columns = ["time", "i(vout)", "v(anodic)", "v(cathodic)"] + [f"v(d{bit})" for bit in range(6)]
-        currents = {phase: [None] * CODES for phase in PHASES}
-        changes = {phase: [None] * CODES for phase in PHASES}
         vddl = supply_from_environment("SIGNOFF_VDDL")
-        staircase(read_table(folder / "balance.txt", columns), vddl / 2, currents, changes)
-        held = sorted((phase, code) for phase in PHASES for code, value in enumerate(currents[phase])
-                      if value is not None)
+        currents, _, held = transient_currents(folder / "balance.txt", vddl)
         if held != [("anodic", 63), ("cathodic", 63)]:
             raise MeasureError(f"balance: the run held {held}, expected code 63 in each phase")
         anodic, cathodic = currents["anodic"][63], currents["cathodic"][63]
